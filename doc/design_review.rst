@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan of the channel was reviewed before any circuit existed, and a second reading of the plan and the specification followed. Each finding below was shown by a worked case. The table gives the case, its severity, the fix and the test or run that covers it. Where that test does not exist yet, the entry says so, and the part stands in the pending list.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The comparator was strobed on the edge that ends the hold while the trim changed on the same edge, so at ss_cold each decision was read one bit late (8.5 mV residual in the worked case).
+     - fatal
+     - Two clock cycles per trim bit. ``cal_hold`` skips one track, the strobe falls in the middle of the long hold, and control reads ``cmp`` at the next falling edge.
+     - ``rtl/tb/control_tb.sv``: comparator model that resolves 10 ns after its strobe and is unknown before, offset swept over +/-20 mV in tenths of a step, residual checked. The calibration bench prints ``strobe_mv`` and ``strobe_10ns_mv`` (out minus vref at the last strobe and 10 ns later) at every corner.
+   * - R2
+     - The offset budget left out the floor of a SAR search, the temperature drift of the step, clipping by a large comparator offset and the comparator's kick (2.3 mV to 2.9 mV against 1.5 mV).
+     - major
+     - Unit current from vref across rppd with gm from an rppd constant-gm bias, a half-step cell, a preamplifier ahead of the latch, and ``cal_clip``. The second review corrected the use of the half-step cell (case S2).
+     - ``control_tb`` sweeps comparator offsets of 0, +/-4 and +/-16 mV and requires the residual within half a step or ``cal_clip``. The calibration bench prints ``code_a``, ``code_b``, ``final_code`` and ``residual_mv`` at every corner with 6 samples. The model sweep over +/-25 mV does not exist yet, because the model is not built.
+   * - R3
+     - A transmission gate as S_flip is 1 kOhm to 4 kOhm near 0.55 V at ss_cold and costs up to 27 degrees of margin at mid-scale only.
+     - major
+     - S_flip is a fifth bootstrapped switch, with its boost referenced to out. The comparator swap gates see only the preamplifier's input capacitance.
+     - Stability bench with out at 0.3, 0.45, 0.6, 0.75 and 0.9 V, reporting the smallest margin, at every corner. The on-resistance sweep of the bootstrapped switch exists as a block deck. The hold transient at ss_cold with DC inputs from 0.40 V to 0.65 V does not exist yet.
+   * - R4
+     - The bias may take 2 us to start while the plan settled for 1.4 us. A constant-gm reference also has a zero-current state, and control could read the latch before its first strobe.
+     - major
+     - A start-up branch that conducts at DC while the core is off, rst_n held low for 5 us after the supply reaches 1.08 V, and control reads ``cmp`` only after a strobe it requested.
+     - Start-up bench from a ramp and from ``.op``. The calibration bench starts from the ramp at every corner. Every bench prints ``ibias_ua``. ``control_tb`` checks that no output is unknown in reset and drives ``cmp`` unknown until the first strobe.
+   * - R5
+     - A 0.9 V input at ff_cold lifts the boosted gate to about 2.0 V, beyond the device limits, and a single Vgs = 0 device from the pad could use the whole leakage limit at 85 C.
+     - major
+     - Cascoded gate pull-down, PMOS gate driven from the bottom plate, two minimum devices in series on every Vgs = 0 path from a pad, and stated clamp widths.
+     - The bootstrapped-switch stress deck at ff_cold prints peak Vgs, Vgd and Vds. The leakage bench prints each device's share for pad0 and two switches.
+   * - R6
+     - Every bench calibrating first would have cost 35 to 45 minutes of CI on 8 cores.
+     - major
+     - ``trim_load`` restores a code in 2 cycles for the sfdr, psrr, crosstalk, leakage and power benches, and the channel register is logic.
+     - ``make cost`` measures the CPU time of a cycle at tt and ss_cold, and the README records it with the wall time of the last CI run.
+   * - R7
+     - Long input devices put about 0.9 pF on inn, halving the feedback factor and costing supply rejection.
+     - minor
+     - Input pair at L of 0.3 um or less with its well on its source.
+     - The stability bench prints the feedback factor at 1 MHz at every corner, and the psrr bench runs at ss_cold.
+   * - R8
+     - The slew rate of the plan needed an overdrive that does not fit at ss_cold.
+     - minor
+     - The requirement became a hold step from 0.3 V to 0.9 V settled to 60 uV within 40 ns at ss_cold.
+     - The hold-step deck of the amplifier at ss_cold.
+   * - R9
+     - The linearity budget took the switch at ss_cold, where mobility is highest, and left out the clamp junctions behind 1 kOhm.
+     - minor
+     - Switch budgets at ss_hot, and clamp junctions balanced to under 0.03 pF/V.
+     - The sfdr bench runs at ss_hot. The pad-only HD2 deck exists as a block deck.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - With out parked at 0.3 V, a hold of a 0.9 V input pulls x to about -0.3 V while the amplifier slews, and the off NMOS switches on x then conduct. At fast process and 85 C this costs about 1 mV per um of width.
+     - major
+     - Out is parked near 0.6 V in track by a level-shift capacitor in the S_fb path, recharged to vref - vcm in hold, so x stays within about 0 V to 0.6 V.
+     - The project's row ``sfdr_fast_hot`` runs the sfdr bench at fast process and 85 C.
+   * - S2
+     - With the half-step cell on during both searches, each search returns one step low, so the mean is 0.5 to 1.5 steps low.
+     - major
+     - The half-step cell is off during both searches and the final code is A + B + 1 in half steps, which is within half a step of the ideal code.
+     - ``control_tb`` checks the residual of every calibration against half a step.
+   * - S3
+     - A channel change made at the falling edge could reach the mux switches before the track phase has ended.
+     - major
+     - ``ch_en`` and ``cal`` reach the switches through latches that are transparent only in hold.
+     - The clkgen block deck changes ``ch_en`` just after a falling edge. No row of the configuration covers it yet.
+   * - S4
+     - No bench measured the trim range, so a trim step at half its value would pass every row while parts with 10 mV to 12 mV of raw offset clip.
+     - major
+     - None needed in the circuit. The range is measured.
+     - The project's row ``trim_range`` restores codes 0, 64 and 127 and requires at least 15 mV each way, at every corner.
+   * - S5
+     - The sfdr row could be met on schematics, though the specification asks for it with the core extracted.
+     - major
+     - The sfdr bench withholds ``sfdr_db`` while bootswitch, sampcap or amp is simulated from its schematic, and prints ``sfdr_schematic_db`` instead.
+     - The sfdr rows stay pending until the core is drawn.

@@ -1,0 +1,19 @@
+# Design failures
+
+Each note gives what failed, its cause and the fix. The figures come from block decks and bench runs on the schematic.
+
+## Phase gaps at ff_cold
+
+The first clkgen used one sg13g2_dlygate4sd3_1 for each non-overlap delay. At ff_cold (1.32 V, -40 C) the gap from the early phase to the end of track was 0.35 ns, and the gap from hold falling to the early phase rising was 0.31 ns, against the 0.5 ns that bottom-plate sampling needs. The cause is that the delay cell is only about 0.3 ns at the fast corner. The fix is two delay cells in series on each delayed path. The smallest gap is then 0.54 ns at ff_cold and 1.24 ns at ss_hot.
+
+## Bootstrapped switch bottom plate below ground
+
+In the first bootswitch the boost capacitor's bottom plate was released from ground at turn-on before the input device had pulled it up, and the charge on the gate pulled it to about -0.5 V. That forward-biased the junction and put 1.8 V across the gate of the kick device. The fix is a stacked pair gated by en that lifts the bottom plate at turn-on. The lowest bottom-plate voltage is then -11 mV at ff_cold.
+
+## Hold step at ss_cold
+
+At ss_cold the constant-gm reference gives about 60 % of its typical current, so the amplifier slews more slowly. The 0.3 V to 0.9 V hold step then took about 50 ns to settle to 60 uV, against 40 ns. The fix is a 2 pF cap_cmim on the folded-cascode sink node, which holds the bias of the sinks steady while the output slews. The step then settles in 38.5 ns at ss_cold.
+
+## Simulation time of the channel benches
+
+The first function bench took 9 min 56 s of CPU at tt for 43 clock cycles, about 14 s a cycle. Every transient was given a 0.1 ns print step, which ngspice also takes as its largest time step, so it took at least 1,000 steps a cycle whatever the activity. The fix is a 1 ns step, with the edges still resolved by the breakpoints of the sources and by truncation-error control.
