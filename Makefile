@@ -47,6 +47,11 @@ signoff: rtl
 
 ci: check-benches test signoff
 
+# Block benches at their corners, outside CI
+.PHONY: blocks
+blocks:
+	$(PYTHON) tools/run_blocks.py
+
 # CPU cost of one full-circuit clock cycle, from a 4-cycle run
 cost: rtl
 	$(PYTHON) tools/cycle_cost.py tt ss_cold

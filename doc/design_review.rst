@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before any circuit existed, and a second reading of the plan and the specification followed. Each finding below was shown by a worked case. The table gives the case, its severity, the fix and the test or run that covers it. Where that test does not exist yet, the entry says so, and the part stands in the pending list.
+The plan of the channel was reviewed before any circuit existed, and a second reading of the plan and the specification followed. Each finding below was shown by a worked case. The table gives the case, its severity, the fix and the test or run that covers it. Where that test does not exist yet, the entry says so, and the part stands in the pending list. The block decks named below are in ``benches/blocks`` and run with ``make blocks``, outside CI.
 
 First review
 ------------
@@ -29,7 +29,7 @@ First review
      - A transmission gate as S_flip is 1 kOhm to 4 kOhm near 0.55 V at ss_cold and costs up to 27 degrees of margin at mid-scale only.
      - major
      - S_flip is a fifth bootstrapped switch, with its boost referenced to out. The comparator swap gates see only the preamplifier's input capacitance.
-     - Stability bench with out at 0.3, 0.45, 0.6, 0.75 and 0.9 V, reporting the smallest margin, at every corner. The on-resistance sweep of the bootstrapped switch exists as a block deck. The hold transient at ss_cold with DC inputs from 0.40 V to 0.65 V does not exist yet.
+     - Stability bench with out at 0.3, 0.45, 0.6, 0.75 and 0.9 V, reporting the smallest margin, at every corner. The block deck ``bootswitch_ron`` sweeps the on-resistance of the bootstrapped switch from 0.3 V to 0.9 V at every corner, and ``track_hold`` measures the S_cal settling at ss_cold. The hold transient at ss_cold with DC inputs from 0.40 V to 0.65 V in 25 mV steps does not exist yet.
    * - R4
      - The bias may take 2 us to start while the plan settled for 1.4 us. A constant-gm reference also has a zero-current state, and control could read the latch before its first strobe.
      - major
@@ -39,7 +39,7 @@ First review
      - A 0.9 V input at ff_cold lifts the boosted gate to about 2.0 V, beyond the device limits, and a single Vgs = 0 device from the pad could use the whole leakage limit at 85 C.
      - major
      - Cascoded gate pull-down, PMOS gate driven from the bottom plate, two minimum devices in series on every Vgs = 0 path from a pad, and stated clamp widths.
-     - The bootstrapped-switch stress deck at ff_cold prints peak Vgs, Vgd and Vds. The leakage bench prints each device's share for pad0 and two switches.
+     - The block deck ``bootswitch_stress`` prints the peak voltage across every terminal pair at ff_cold for inputs of 0.9 V, 1.0 V and 1.32 V. The leakage bench prints each device's share for pad0 and two switches.
    * - R6
      - Every bench calibrating first would have cost 35 to 45 minutes of CI on 8 cores.
      - major
@@ -54,12 +54,12 @@ First review
      - The slew rate of the plan needed an overdrive that does not fit at ss_cold.
      - minor
      - The requirement became a hold step from 0.3 V to 0.9 V settled to 60 uV within 40 ns at ss_cold.
-     - The hold-step deck of the amplifier at ss_cold.
+     - The block deck ``track_hold``, a 0.3 V to 0.9 V hold step through the real switches at every corner.
    * - R9
      - The linearity budget took the switch at ss_cold, where mobility is highest, and left out the clamp junctions behind 1 kOhm.
      - minor
      - Switch budgets at ss_hot, and clamp junctions balanced to under 0.03 pF/V.
-     - The sfdr bench runs at ss_hot. The pad-only HD2 deck exists as a block deck.
+     - The sfdr bench runs at ss_hot, and the block deck ``pad_hd2`` gives the HD2 of the pad alone behind 1 kOhm.
 
 Second review
 -------------
@@ -87,7 +87,7 @@ Second review
      - A channel change made at the falling edge could reach the mux switches before the track phase has ended.
      - major
      - ``ch_en`` and ``cal`` reach the switches through latches that are transparent only in hold.
-     - The clkgen block deck changes ``ch_en`` just after a falling edge. No row of the configuration covers it yet.
+     - The project's row ``channel_break`` changes ``ch_en`` 0.3 ns after a falling edge with clkgen driving four bootstrapped switches, and requires 0.5 ns or more between the old switch opening and the new one closing. The planted fault ``open_channel_latch`` leaves the latches open and fails that row.
    * - S4
      - No bench measured the trim range, so a trim step at half its value would pass every row while parts with 10 mV to 12 mV of raw offset clip.
      - major

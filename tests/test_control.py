@@ -7,10 +7,11 @@ import subprocess
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
-def test_control_testbench():
-    subprocess.run(["make", "-s", "build/rtl/control_tb.vvp"], cwd=ROOT, check=True)
-    result = subprocess.run(["vvp", "-n", "build/rtl/control_tb.vvp"], cwd=ROOT,
-                            capture_output=True, text=True, timeout=300)
+def test_control_testbench(tmp_path):
+    image = tmp_path / "control_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "rtl/control.sv", "rtl/tb/control_tb.sv"],
+                   cwd=ROOT, check=True)
+    result = subprocess.run(["vvp", "-n", str(image)], cwd=ROOT, capture_output=True, text=True, timeout=300)
     print(result.stdout[-2000:])
     assert result.returncode == 0
     figures = dict(re.findall(r"^(\w+) = (\d+)$", result.stdout, re.MULTILINE))

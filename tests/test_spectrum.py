@@ -141,8 +141,8 @@ def test_cli_refuses_bad_records(case):
 def test_schematic_core_is_found(tmp_path):
     netlist = tmp_path / "netlist"
     netlist.mkdir()
-    (netlist / "amp.spice").write_text("* amplifier\n.subckt amp a b\nR1 a b 1k\n.ends amp\n")
-    cells = "* The cells of bench sfdr\n* amplifier\n.subckt amp a b\nR1 a b 1k\n.ends amp\n"
+    (netlist / "amp.spice").write_text("* amplifier\n.subckt amp a b\n\n* load\nR1 a b 1k ; 1 kOhm\n.ends amp\n")
+    cells = "* The cells of bench sfdr\n.subckt amp a b\nR1 a b 1k\n.ends amp\n"
     assert spectrum.schematic_cells(cells, ["amp"], netlist) == ["amp"]
     extracted = "* The cells of bench sfdr\n.subckt amp a b\nR1 a n1 1k\nC1 n1 b 2f\n.ends amp\n"
     assert spectrum.schematic_cells(extracted, ["amp"], netlist) == []
@@ -151,7 +151,8 @@ def test_schematic_core_is_found(tmp_path):
 def test_cli_withholds_schematic_sfdr(tmp_path):
     record = tmp_path / "held.txt"
     record.write_text("\n".join(f"{value:.9f}" for value in tone(harmonics=[(2, 3e-4)])) + "\n")
-    (tmp_path / "cells.spice").write_text((ROOT / "netlist" / "sampcap.spice").read_text())
+    stripped = [line.split(";")[0] for line in (ROOT / "netlist" / "sampcap.spice").read_text().splitlines()]
+    (tmp_path / "cells.spice").write_text("\n".join(line for line in stripped if not line.startswith("*")))
     result = run_cli("sfdr", str(record), "--points", "64", "--bin", "31", "--extracted", "sampcap")
     assert result.returncode == 0, result.stderr
     assert "sfdr_db =" not in result.stdout

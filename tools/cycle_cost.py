@@ -17,13 +17,13 @@ CYCLES = 4
 WORK = ROOT / "build" / "cost"
 
 
-def cost_deck():
-    """Restore a code, then run the channel for CYCLES cycles on pad0."""
+def cost_deck(cycles):
+    """Power up, restore a code, then run the channel for some cycles on pad0."""
     deck = gen_benches.Deck("cost", "cycle cost run")
     gen_benches.channel(deck, rst_release=gen_benches.fall(0) + 20, trim_load=1, trim_in=64,
                         pads=["DC 0.6"] * 4)
-    deck.control.insert(0, f"tran {gen_benches.STEP:g}n {gen_benches.rise(3 + CYCLES):g}n")
-    deck.control.append('echo "cycles = %d"' % CYCLES)
+    deck.control.insert(0, f"tran {gen_benches.STEP:g}n {gen_benches.rise(cycles):g}n")
+    deck.control.append('echo "cycles = %d"' % cycles)
     return deck
 
 
@@ -39,7 +39,6 @@ def main(argv=None):
 
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
-    (WORK / "cost.sp").write_text(cost_deck().text())
     config = WORK / "cost.toml"
     config.write_text(
         'include = "signoff/muxsampler.limits.toml"\n'
@@ -54,23 +53,25 @@ def main(argv=None):
 
     status = 0
     for corner in args.corners:
-        print(f"cycle_cost: {corner}, {CYCLES} cycles", flush=True)
-        subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), "cost", "--corner", corner],
-                       cwd=ROOT, capture_output=True, text=True)
-        runs = sorted((ROOT / "build" / "signoff").glob(f"cost.sim.cost/spec/cost/{corner}/run.log.cmd"))
-        if not runs:
-            print(f"cycle_cost: {corner}: signoff left no run", file=sys.stderr)
-            status = 1
-            continue
-        command = runs[0].read_text().strip()
-        before = child_seconds()
-        result = subprocess.run(command, shell=True, capture_output=True, text=True)
-        seconds = child_seconds() - before
-        if result.returncode != 0 or "cycles = " not in result.stdout:
-            print(f"cycle_cost: {corner}: ngspice failed", file=sys.stderr)
-            status = 1
-            continue
-        print(f"cpu_s_per_cycle_{corner} = {seconds / CYCLES:.2f}")
+        seconds = {}
+        # Subtract a run that stops at the first clock edge: power-up and reset cost the same in both
+        for cycles in (0, CYCLES):
+            print(f"cycle_cost: {corner}, {cycles} cycles", flush=True)
+            (WORK / "cost.sp").write_text(cost_deck(cycles).text())
+            subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), "cost", "--corner", corner,
+                            "-j", "1"], cwd=ROOT, capture_output=True, text=True)
+            runs = sorted((ROOT / "build" / "signoff").glob(f"cost.sim.cost/spec/cost/{corner}/run.log.cmd"))
+            if not runs:
+                print(f"cycle_cost: {corner}: signoff left no run", file=sys.stderr)
+                return 1
+            before = child_seconds()
+            result = subprocess.run(runs[0].read_text().strip(), shell=True, capture_output=True, text=True)
+            seconds[cycles] = child_seconds() - before
+            if result.returncode != 0 or f"cycles = {cycles}" not in result.stdout:
+                print(f"cycle_cost: {corner}: ngspice failed", file=sys.stderr)
+                return 1
+        print(f"cpu_s_power_up_{corner} = {seconds[0]:.1f}")
+        print(f"cpu_s_per_cycle_{corner} = {(seconds[CYCLES] - seconds[0]) / CYCLES:.2f}")
     return status
 
 

@@ -9,10 +9,12 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 
 PERIOD = 100.0           # ns, 10 MS/s
-FIRST_EDGE = 10.0        # ns, first rising clk edge
+RAMP_US = 1.0            # us, supply ramp from zero
+WAIT_US = 5.0            # us, rst_n low with the clock still after the ramp
+FIRST_EDGE = (RAMP_US + WAIT_US) * 1000 + 10.0  # ns, first rising clk edge
 SAMPLE_BEFORE_EDGE = 3.0  # ns, held sample taken this long before the next track
 EDGE = 0.2               # ns, bench source edges
-STEP = 1.0               # ns, largest time step of a transient
+STEP = 20.0              # ns, largest time step of a transient
 LOAD_W = 36.5            # um, 2 pF cap_cmim load
 BIAS_PROBE = "@n.xdut.xbias.xmref.nsg13_lv_pmos[ids]"
 
@@ -51,6 +53,10 @@ class Deck:
     def text(self):
         body = list(self.lines)
         body += ["", ".control", "save " + " ".join(self.saves)]
+        if any(line.startswith("A") for line in self.lines):
+            # Restore trtol: ngspice drops it to 1 whenever an XSPICE device is present, which
+            # more than doubles the run time, and the logic here only moves at clock edges.
+            body += ["set xtrtol=7"]
         body += self.control
         body += [".endc", ".end", ""]
         return "\n".join(body)
@@ -73,15 +79,21 @@ def logic_source(name, events, node):
             f"X{name}drv {node} {node}_src vddb 0 sg13g2_buf_1"]
 
 
-def channel(deck, supply="{vdd}", bench_supply="{vdd}", clock_start=0.0, clock_stop=None,
+RAMP = f"PWL(0 0 {RAMP_US:g}u {{vdd}})"
+
+
+def channel(deck, supply=RAMP, ripple=None, clock_start=0.0, clock_stop=None,
             rst_release=None, trim_load=0, trim_in=64, sel_events=(), pads=None, logic=True):
     """The channel, its logic in d_cosim, supplies, references, clock and pads."""
+    # Ramp the supply from zero and start from rest: the floating plates of the boost and
+    # sampling capacitors leave the DC operating point of the whole channel unsolved at ss_cold.
+    deck.add(".include netlist/muxsampler.spice", "", "* supplies")
+    if ripple:
+        deck.add(f"Vdd vdd vdd_ramp {ripple}", f"Vramp vdd_ramp 0 {supply}")
+    else:
+        deck.add(f"Vdd vdd 0 {supply}")
     deck.add(
-        ".include netlist/muxsampler.spice",
-        "",
-        "* supplies",
-        f"Vdd vdd 0 {supply}",
-        f"Vddb vddb 0 {bench_supply}",
+        f"Vddb vddb 0 {supply}",
         "",
         "* references with their source impedance and decoupling",
         "Vref vref_src 0 0.6",
@@ -149,7 +161,8 @@ def channel(deck, supply="{vdd}", bench_supply="{vdd}", clock_start=0.0, clock_s
         "+ trim0 trim1 trim2 trim3 trim4 trim5 trim6 ch_en0 ch_en1 ch_en2 ch_en3 cmp vdd 0 muxsampler",
         f"Xload out 0 cap_cmim w={LOAD_W}u l={LOAD_W}u",
         "",
-        ".option method=gear reltol=1e-4",
+        "* Trapezoidal integration runs 1.4 times faster than gear here, with held samples within 10 uV",
+        ".option reltol=1e-4",
     )
     deck.saves.append(BIAS_PROBE)
 
@@ -231,11 +244,11 @@ def power_deck():
     return deck
 
 
-def spectral_deck(name, title, pads, supply="{vdd}"):
+def spectral_deck(name, title, pads, ripple=None):
     deck = Deck(name, title)
     release = fall(0) + 20
     first = 3 + 8
-    channel(deck, supply=supply, rst_release=release, trim_load=1, trim_in=64, pads=pads)
+    channel(deck, ripple=ripple, rst_release=release, trim_load=1, trim_in=64, pads=pads)
     stop = sample_time(first + POINTS - 1) + 2
     deck.control.insert(0, f"tran {STEP:g}n {stop:g}n")
     names = held_samples(deck, [(first + index, 0.0) for index in range(POINTS)])
@@ -253,7 +266,7 @@ def sfdr_deck():
 def psrr_deck():
     frequency = TONE_BIN / POINTS / (PERIOD * 1e-9)
     return spectral_deck("psrr", "supply rejection bench", ["DC 0.6"] * 4,
-                         supply=f"SIN({{vdd}} 0.05 {frequency:.6g} 0 0 0)")
+                         ripple=f"SIN(0 0.05 {frequency:.6g} 0 0 0)")
 
 
 def crosstalk_deck():
@@ -262,18 +275,12 @@ def crosstalk_deck():
     return spectral_deck("crosstalk", "crosstalk bench", pads)
 
 
-# Calibration: supply ramp, 5 us with the clock still, then calibration from reset
-RAMP_US = 1.0
-WAIT_US = 5.0
-
-
+# Calibration: from the power-up, then held samples of pad0
 def calibration_deck():
     deck = Deck("calibration", "calibration bench")
-    start = (RAMP_US + WAIT_US) * 1000
+    start = 0.0
     release = fall(1, start) + 20
-    ramp = f"PWL(0 0 {RAMP_US:g}u {{vdd}})"
-    channel(deck, supply=ramp, bench_supply=ramp, clock_start=start, rst_release=release,
-            pads=["DC 0.6"] * 4)
+    channel(deck, rst_release=release, pads=["DC 0.6"] * 4)
 
     # rising edge k after release is rise(1 + k); search A closes at edge 20, B at edge 32
     last_a_trial = rise(1 + 19, start) - 5
@@ -387,8 +394,7 @@ def devices(cell):
 def startup_deck():
     deck = Deck("startup", "start-up bench")
     ramp = f"DC {{vdd}} PWL(0 0 {RAMP_US:g}u {{vdd}})"
-    channel(deck, supply=ramp, bench_supply=ramp, clock_start=20000.0, rst_release=20000.0,
-            pads=["DC 0.6"] * 4, logic=False)
+    channel(deck, supply=ramp, clock_start=20000.0, rst_release=20000.0, pads=["DC 0.6"] * 4, logic=False)
     end = 10000.0
     deck.control += [
         "op",
@@ -435,6 +441,53 @@ def trim_range_deck():
         'echo "span_min_mv = $&span_min_mv"',
     ]
     print_bias(deck, sample_time(samples[-1]))
+    return deck
+
+
+# Channel change: ch_en moves just after a falling edge, as the registered sel does
+def channel_deck():
+    deck = Deck("channel", "channel change bench")
+    change = fall(2) + 0.3
+    deck.add(
+        ".include netlist/muxsampler.spice",
+        "",
+        "* supplies ramped from zero",
+        f"Vdd vdd 0 {RAMP}",
+        f"Vddb vddb 0 {RAMP}",
+        "",
+        "* clock through a standard-cell driver",
+        f"Vclk clk_src 0 PULSE(0 {{vdd}} {FIRST_EDGE:g}n {EDGE}n {EDGE}n {PERIOD / 2 - EDGE:g}n {PERIOD:g}n)",
+        "Xclkdrv clk clk_src vddb 0 sg13g2_buf_4",
+        "",
+        "* channel enables from standard-cell drivers",
+        *logic_source("en0", [(0, 1), (change, 0)], "ch_en0"),
+        *logic_source("en1", [(change, 1)], "ch_en1"),
+        *logic_source("zero", [], "low"),
+        "",
+        "* clkgen loaded by two mux switches and the plate",
+        "Xclk clk low low low ch_en0 ch_en1 low low trk trk_b bp hold hold_b",
+        "+ en0 en0_b en1 en1_b en2 en2_b en3 en3_b calt calt_b strobe vdd 0 clkgen",
+        "Vin0 in0 0 0.3",
+        "Vin1 in1 0 0.9",
+        "Xsw0 in0 a en0 en0_b vdd 0 bootswitch",
+        "Xsw1 in1 a en1 en1_b vdd 0 bootswitch",
+        "Xsw2 in0 a en2 en2_b vdd 0 bootswitch",
+        "Xsw3 in0 a en3 en3_b vdd 0 bootswitch",
+        "Xcs a x sampcap",
+        "Rx x 0 1k",
+        "",
+        ".option method=gear reltol=1e-4",
+    )
+    deck.saves = ["v(en0)", "v(en1)", "v(clk)", "v(vdd)"]
+    deck.control += [
+        f"tran 0.01n {rise(4):g}n",
+        f"meas tran vsupply avg v(vdd) from=0 to={rise(4):g}n",
+        "let vhalf = 0.5 * vsupply",
+        f"meas tran off0 when v(en0)=$&vhalf fall=last",
+        f"meas tran on1 when v(en1)=$&vhalf rise=1",
+        "let break_ns = (on1 - off0) * 1e9",
+        'echo "break_ns = $&break_ns"',
+    ]
     return deck
 
 
@@ -520,6 +573,7 @@ DECKS = {
     "startup": startup_deck,
     "stability": stability_deck,
     "trimrange": trim_range_deck,
+    "channel": channel_deck,
 }
 
 

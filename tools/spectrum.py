@@ -79,13 +79,23 @@ def sfdr(samples, points, signal_bin):
     return 20.0 * math.log10(signal / spur), float(signal), spur_bin
 
 
+def netlist_lines(text):
+    """Device and subcircuit lines without comments, as sign-off writes them."""
+    lines = []
+    for line in text.splitlines():
+        line = " ".join(line.split(";")[0].split())
+        if line and not line.startswith("*"):
+            lines.append(line.lower())
+    return lines
+
+
 def schematic_cells(cells_text, names, netlist_dir):
     """Names whose hand-written schematic, not an extraction, is in the run's cells."""
+    run_lines = set(netlist_lines(cells_text))
     found = []
     for name in names:
-        schematic = (pathlib.Path(netlist_dir) / f"{name}.spice").read_text()
-        body = [line.strip() for line in schematic.splitlines() if line.strip() and not line.startswith("*")]
-        if body and all(line in cells_text for line in body):
+        body = netlist_lines((pathlib.Path(netlist_dir) / f"{name}.spice").read_text())
+        if body and all(line in run_lines for line in body):
             found.append(name)
     return found
 

@@ -1,0 +1,201 @@
+# Block benches
+
+The block benches simulate one analog block, or the few blocks that a figure needs, at the corners of the specification. Each deck in `benches/blocks/` includes the schematic netlists from `netlist/`, with their estimated wire loads, and drives them through real source impedances and standard-cell buffers. The decks back the block budgets of the design and the findings of the design review. They are not part of CI and decide no row of the specification, which only `signoff run` does.
+
+Every figure on this page comes from the schematic and was produced by `make blocks`.
+
+## Running the benches
+
+`make blocks` runs `tools/run_blocks.py`, which runs every deck at each of its corners. For each run the script makes a folder `build/blocks/DECK/CORNER/`, writes the corner's model sections and a `.spiceinit` there (both built from `$PDK_ROOT`), puts the corner header below the deck's title line and runs `ngspice -b` on one thread. At most three runs go at once. The figures are collected in `build/blocks/figures.csv` and printed as a table, one block of rows a deck.
+
+The script exits non-zero and names the deck and corner when ngspice exits with an error, reports an error line or a timestep that is too small, prints no figure, or prints a figure line that is not a finite number. The ngspice output of each run stays in `stdout.log` and `stderr.log` beside the deck.
+
+To run one deck at one corner, give its name and the corner:
+
+```
+python3 tools/run_blocks.py track_hold --corners ss_cold
+```
+
+| Corner | MOS and diodes | Resistors, capacitors, HBT | Temperature | Supply |
+|---|---|---|---|---|
+| tt | tt | typ | 27 C | 1.20 V |
+| ss_hot | ss | wcs | 85 C | 1.08 V |
+| ss_cold | ss | wcs | -40 C | 1.08 V |
+| ff_cold | ff | bcs | -40 C | 1.32 V |
+| ff_hot | ff | bcs | 85 C | 1.32 V |
+
+The full set of 33 runs takes about 10 minutes on three cores. The longest decks are `track_hold` (three transients of the channel with the amplifier) and `trimdac_codes` (128 operating points).
+
+## Writing a deck
+
+A deck is a plain ngspice deck. It starts with its title line and has no `.lib` line or header of its own. It includes its blocks by paths relative to the project root (`.include netlist/bootswitch.spice`), which the runner puts on the ngspice source path, and uses `{vdd}` for the supply. A comment line such as `* corners: ss_cold ff_cold` names the corners to run, and a deck without one runs at tt, ss_hot, ss_cold and ff_cold.
+
+Print each figure from the control section with `echo "name = $&vector"`. The runner skips the lines that `meas` prints, because `meas` pads its value with two spaces. A figure printed empty, printed twice or printed as anything but a number stops the run, so a `meas` that fails shows up instead of keeping an old value. Note that `$&` prints only about five significant digits. Type a time step in full where a window must hold an exact number of periods, as `pad_hd2.sp` does, and measure small differences from a fixed level rather than as the difference of two large values.
+
+| Deck | Blocks | Stimulus | Corners |
+|---|---|---|---|
+| bootswitch_ron | bootswitch | 20 uA through the switch in its third on-phase, vin from 0.3 V to 0.9 V in 0.1 V steps | tt, ss_hot, ss_cold, ff_cold |
+| bootswitch_off | bootswitch | switch off, vin at 0.3, 0.6 and 0.9 V against vout at 0.3 and 0.9 V, AC at 10 MHz and DC | tt, ss_hot, ff_hot |
+| bootswitch_stress | bootswitch | two on-phases into 1 pF parked at 0.3 V, vin at 0.9, 1.0 and 1.32 V, peak across every terminal pair of every device | ff_cold |
+| pad_esd | pad_esd | pad and core at the same level, AC at 1 MHz from 0.3 V to 0.9 V, DC leakage at 0.3 V and 0.9 V | all five |
+| pad_hd2 | pad_esd | 0.6 Vpp about 0.6 V at 4.84 MHz from 1 kOhm into the pad and 1 pF, ten periods after 2 us, with a linear copy of the path | tt, ss_hot, ss_cold, ff_cold |
+| track_hold | pad_esd, bootswitch (mux and S_flip), sampcap, th_switches, amp, bias, trimdac at code 64 | three cycles from 1 kOhm with the last hold stretched to 450 ns, the second cycle tracking vref through S_cal | tt, ss_hot, ss_cold, ff_cold |
+| trimdac_codes | trimdac, amp, bias | amplifier in a loop gain of two through equal rppd halves, all 128 codes | tt, ss_hot, ss_cold, ff_cold |
+| comparator | comparator, bias | 1 mV decisions of both signs, straight and swapped, from 200 Ohm and 2 pF, and a second comparator on a 2 pF node held through 100 MOhm for the kick | tt, ss_hot, ss_cold, ff_cold |
+| clkgen | clkgen | 10 MHz clock, channel change 0.5 ns after a falling edge, cal, two skipped tracks (one with a strobe) and their release | tt, ss_hot, ss_cold, ff_cold |
+
+## Results
+
+A blank cell is a corner that the deck does not run. The budgets are the block budgets of the design, given here for reading the table. Every run is a nominal one, without mismatch.
+
+### bootswitch
+
+| Figure | Meaning | Deck | tt | ss_hot | ss_cold | ff_cold | ff_hot | Budget |
+|---|---|---|---:|---:|---:|---:|---:|---|
+| `ron_0v3_ohm` | Ron at 0.3 V (Ohm) | bootswitch_ron | 42.7 | 62.2 | 57.1 | 32.8 |  |  |
+| `ron_0v6_ohm` | Ron at 0.6 V (Ohm) | bootswitch_ron | 47.9 | 71.4 | 68.1 | 36.2 |  |  |
+| `ron_0v9_ohm` | Ron at 0.9 V (Ohm) | bootswitch_ron | 53.5 | 81.8 | 80.7 | 39.6 |  |  |
+| `ron_max_ohm` | largest Ron, 0.3 V to 0.9 V (Ohm) | bootswitch_ron | 53.5 | 81.8 | 80.7 | 39.6 |  | under 100 at ss_hot |
+| `dron_ohm` | Ron change, 0.3 V to 0.9 V (Ohm) | bootswitch_ron | 10.8 | 19.6 | 23.6 | 6.83 |  | under 40 at ss_hot |
+| `vgs_min_v` | smallest boosted Vgs (V) | bootswitch_ron | 1.05 | 0.955 | 0.956 | 1.14 |  |  |
+| `cin_off_ff` | off capacitance at vin (fF) | bootswitch_off | 18.2 | 18.8 |  |  | 17.8 |  |
+| `cout_off_ff` | off capacitance at vout (fF) | bootswitch_off | 12.2 | 12.3 |  |  | 12.1 | under 15 |
+| `cfeed_af` | feedthrough capacitance (aF) | bootswitch_off | 0.07 | 0.141 |  |  | 0.074 |  |
+| `ileak_0v3_na` | leakage from vin at 0.3 V (nA) | bootswitch_off | 0.011 | 0.015 |  |  | 0.791 |  |
+| `ileak_0v9_na` | leakage from vin at 0.9 V (nA) | bootswitch_off | 0.022 | 0.023 |  |  | 1.06 |  |
+| `ileak_max_na` | largest leakage from vin (nA) | bootswitch_off | 0.022 | 0.023 |  |  | 1.06 | under 3 at ff_hot |
+| `ileak_mbe1_0v9_na` | share of XMbe1 at 0.9 V (nA) | bootswitch_off | 0.012 | 0.016 |  |  | 0.813 |  |
+| `ileak_min1_0v9_na` | share of XMin1 at 0.9 V (nA) | bootswitch_off | 0.0022 | 0.0026 |  |  | 0.182 |  |
+| `vgate_max_0v9_v` | largest gate to source or drain, vin 0.9 V (V) | bootswitch_stress |  |  |  | 1.34 |  | 1.32 |
+| `vds_max_0v9_v` | largest drain to source, vin 0.9 V (V) | bootswitch_stress |  |  |  | 1.35 |  | 1.32 |
+| `vgb_max_0v9_v` | largest gate to bulk, vin 0.9 V (V) | bootswitch_stress |  |  |  | 2.03 |  | 1.32 |
+| `bottom_min_0v9_v` | lowest bottom plate, vin 0.9 V (V) | bootswitch_stress |  |  |  | -0.011 |  |  |
+| `vgate_max_1v0_v` | largest gate to source or drain, vin 1.0 V (V) | bootswitch_stress |  |  |  | 1.35 |  |  |
+| `vds_max_1v0_v` | largest drain to source, vin 1.0 V (V) | bootswitch_stress |  |  |  | 1.39 |  |  |
+| `vgb_max_1v0_v` | largest gate to bulk, vin 1.0 V (V) | bootswitch_stress |  |  |  | 2.13 |  |  |
+| `bottom_min_1v0_v` | lowest bottom plate, vin 1.0 V (V) | bootswitch_stress |  |  |  | -0.013 |  |  |
+| `vgate_max_1v32_v` | largest gate to source or drain, vin 1.32 V (V) | bootswitch_stress |  |  |  | 1.42 |  |  |
+| `vds_max_1v32_v` | largest drain to source, vin 1.32 V (V) | bootswitch_stress |  |  |  | 1.68 |  |  |
+| `vgb_max_1v32_v` | largest gate to bulk, vin 1.32 V (V) | bootswitch_stress |  |  |  | 2.44 |  |  |
+| `bottom_min_1v32_v` | lowest bottom plate, vin 1.32 V (V) | bootswitch_stress |  |  |  | -0.011 |  |  |
+
+The gate of a boosted device sits up to 2.03 V above the grounded substrate at ff_cold with a 0.9 V input (XMs, XMin1 and XMin2, whose channels are then inverted near vin). Apart from that, no device sees more than 1.35 V, which is the 1.32 V supply plus its switching overshoot. The largest drain to source voltage is on the cascode foot XMgpd, whose node is coupled above vdd from the boosted gate. The input-side off capacitance (17.8 fF to 18.8 fF) includes the 3 fF wire load on vin and the stacked devices XMin1 and XMbe1.
+
+### pad_esd
+
+| Figure | Meaning | Deck | tt | ss_hot | ss_cold | ff_cold | ff_hot | Budget |
+|---|---|---|---:|---:|---:|---:|---:|---|
+| `cpad_0v3_ff` | pad capacitance at 0.3 V (fF) | pad_esd | 95.8 | 99.9 | 98.6 | 92.2 | 93.1 |  |
+| `cpad_0v6_ff` | pad capacitance at 0.6 V (fF) | pad_esd | 94.9 | 99.2 | 97.9 | 91.1 | 91.9 |  |
+| `cpad_0v9_ff` | pad capacitance at 0.9 V (fF) | pad_esd | 94.6 | 99.5 | 97.8 | 90.4 | 91.4 |  |
+| `cpad_max_ff` | largest pad capacitance, 0.3 V to 0.9 V (fF) | pad_esd | 95.8 | 99.9 | 98.6 | 92.2 | 93.1 | under 400 |
+| `dcdv_ff_per_v` | dC/dV, 0.3 V to 0.9 V (fF/V) | pad_esd | -2.02 | -0.687 | -1.40 | -3.08 | -2.71 | within +/-30 |
+| `ileak_0v3_na` | pad leakage at 0.3 V (nA) | pad_esd | 0.003 | 0.072 | 7.6e-07 | 1.6e-05 | 0.599 |  |
+| `ileak_0v9_na` | pad leakage at 0.9 V (nA) | pad_esd | 0.0026 | 0.059 | 3.5e-06 | 1.0e-05 | 0.534 | under 3 at ff_hot |
+| `iclamp_vdd_na` | rail clamp current from vdd (nA) | pad_esd | 0.013 | 0.130 | 2.1e-06 | 3.0e-04 | 3.28 |  |
+| `rseries_ohm` | series resistor (Ohm) | pad_esd | 199 | 218 | 216 | 180 | 182 | about 200 |
+| `amplitude_mv` | amplitude at core (mV) | pad_hd2 | 300 | 300 | 300 | 300 |  |  |
+| `hd2_db` | HD2 at core (dBc) | pad_hd2 | -101 | -109 | -104 | -97.0 |  |  |
+| `hd3_db` | HD3 at core (dBc) | pad_hd2 | -113 | -109 | -112 | -116 |  |  |
+| `hd2_floor_db` | HD2 of the linear copy (dBc) | pad_hd2 | -216 | -216 | -216 | -216 |  |  |
+
+The rail clamp current flows from vdd to vss and is not pad leakage.
+
+### th_switches
+
+| Figure | Meaning | Deck | tt | ss_hot | ss_cold | ff_cold | Budget |
+|---|---|---|---:|---:|---:|---:|---|
+| `cal_start_v` | plate a when S_cal closes (V) | track_hold | 0.615 | 0.702 | 0.784 | 0.537 |  |
+| `cal_settle_ns` | S_cal settling to 50 uV (ns) | track_hold | 8.27 | 20.5 | 28.0 | 3.90 | within the track, about 46 |
+| `cal_error_uv` | plate a minus vref at 147.4 ns (uV) | track_hold | 0.0024 | 0.037 | 0.219 | 0.03 | under 50 |
+
+### amp
+
+| Figure | Meaning | Deck | tt | ss_hot | ss_cold | ff_cold | Budget |
+|---|---|---|---:|---:|---:|---:|---|
+| `settle_step_ns` | hold step 0.3 V to 0.9 V, settling to 60 uV (ns) | track_hold | 25.6 | 35.0 | 37.2 | 16.8 | under 40 at ss_cold |
+| `error40_step_uv` | same step, error 40 ns into hold (uV) | track_hold | 16.2 | 17.6 | 23.6 | 24.9 | under 60 at ss_cold |
+| `settle_0v9_ns` | hold from vref park to 0.9 V, settling to 60 uV (ns) | track_hold | 15.8 | 28.1 | 28.3 | 14.1 |  |
+| `error40_0v9_uv` | same, error 40 ns into hold (uV) | track_hold | 6.53 | 5.16 | 14.5 | 16.1 |  |
+| `settle_0v3_ns` | hold from vref park to 0.3 V, settling to 60 uV (ns) | track_hold | 19.8 | 23.4 | 26.0 | 15.7 |  |
+| `error40_0v3_uv` | same, error 40 ns into hold (uV) | track_hold | 3.61 | 0.556 | 6.25 | 14.2 |  |
+| `held_error_0v9_mv` | held output minus 0.9 V, trim 64 (mV) | track_hold | -0.391 | -0.129 | 0.407 | -0.557 |  |
+| `held_error_0v3_mv` | held output minus 0.3 V, trim 64 (mV) | track_hold | -0.217 | 0.105 | 0.521 | -0.412 |  |
+| `ibias_ua` | bias reference current (uA) | track_hold | 10.2 | 8.98 | 6.08 | 11.5 |  |
+
+The 0.3 V to 0.9 V step is made by parking the output at 0.3 V (the park source of th_switches at 0.3 V in place of vref). In normal operation the output parks at vref, so the steps are at most 0.3 V (`settle_0v9_ns`, `settle_0v3_ns`). The held errors are the uncalibrated offset at code 64 plus charge injection.
+
+### trimdac
+
+| Figure | Meaning | Deck | tt | ss_hot | ss_cold | ff_cold | Budget |
+|---|---|---|---:|---:|---:|---:|---|
+| `down_mv` | offset change from code 64 to 0 (mV) | trimdac_codes | 20.4 | 22.6 | 23.0 | 18.2 | 15 or more |
+| `up_mv` | offset change from code 64 to 127 (mV) | trimdac_codes | 20.1 | 22.3 | 22.8 | 17.9 | 15 or more |
+| `step_mean_mv` | mean step (mV) | trimdac_codes | 0.319 | 0.354 | 0.361 | 0.285 | 0.3 |
+| `step_min_mv` | smallest step (mV) | trimdac_codes | 0.307 | 0.339 | 0.341 | 0.274 |  |
+| `step_max_mv` | largest step (mV) | trimdac_codes | 0.322 | 0.358 | 0.370 | 0.288 |  |
+| `dnl_max_lsb` | largest DNL (steps) | trimdac_codes | 0.037 | 0.041 | 0.055 | 0.038 |  |
+| `monotonic` | 1 when every step is positive | trimdac_codes | 1.00 | 1.00 | 1.00 | 1.00 | 1 |
+| `offset_code64_mv` | amplifier offset at code 64 (mV) | trimdac_codes | -1.49 | -0.974 | -0.494 | -1.76 |  |
+| `ibias_ua` | bias reference current (uA) | trimdac_codes | 10.2 | 8.98 | 6.08 | 11.5 |  |
+
+The offset is read as out/2 minus 0.3 V, with the amplifier in a loop gain of two, so out sits near 0.6 V as in calibration. A step of the 7-bit code is half a step of the 6-bit DAC. The step changes by 27% between ff_cold and ss_cold.
+
+### comparator
+
+| Figure | Meaning | Deck | tt | ss_hot | ss_cold | ff_cold | Budget |
+|---|---|---|---:|---:|---:|---:|---|
+| `wrong_decisions` | wrong decisions of five at 1 mV | comparator | 0 | 0 | 0 | 0 | 0 |
+| `delay_max_ns` | largest strobe to cmp delay (ns) | comparator | 0.686 | 1.10 | 1.07 | 0.442 | under 20 at ss_cold |
+| `preamp_gain` | preamplifier gain | comparator | 6.33 | 5.06 | 5.71 | 8.19 |  |
+| `settle_error_uv` | preamplifier settling error at 50 ns, input-referred (uV) | comparator | 0.516 | 5.06 | 1.85 | 0.026 |  |
+| `i_enabled_ua` | supply current, enabled and strobed (uA) | comparator | 48.1 | 41.0 | 27.8 | 55.2 |  |
+| `i_idle_ua` | supply current, idle and strobed (uA) | comparator | 1.12 | 0.960 | 0.745 | 1.32 |  |
+| `kick_peak_mv` | peak kick on a floating 2 pF (mV) | comparator | 0.061 | 0.039 | 0.014 | 0.098 | under 0.1 |
+| `kick_net_uv` | net kick per strobe (uV) | comparator | 7.65 | 7.58 | 4.76 | 23.7 | under 100 |
+| `kick_peak_swapped_mv` | peak kick, inputs swapped (mV) | comparator | 0.064 | 0.04 | 0.014 | 0.104 | under 0.1 |
+| `kick_net_swapped_uv` | net kick, inputs swapped (uV) | comparator | 6.85 | 7.23 | 4.26 | 22.6 | under 100 |
+| `enable_kick_uv` | step on the floating 2 pF when enabled (uV) | comparator | -8546 | -9227 | -8110 | -7523 |  |
+| `swap_kick_uv` | step on the floating 2 pF when swapped (uV) | comparator | 1117 | 525 | 782 | 1236 |  |
+
+The comparator takes its tail bias from the bias block, whose reference current falls to 6.1 uA at ss_cold, so the enabled current and the preamplifier gain are lower than with a fixed 10 uA. The kick figures are measured on a floating 2 pF, where out is in the circuit held by the amplifier. The steps when the comparator is enabled or its inputs are swapped are charge moved onto out and must be restored by the amplifier before the next strobe.
+
+### clkgen
+
+| Figure | Meaning | Deck | tt | ss_hot | ss_cold | ff_cold | Budget |
+|---|---|---|---:|---:|---:|---:|---|
+| `gap_bp_trk_ns` | early phase off to trk off (ns) | clkgen | 0.938 | 1.44 | 1.26 | 0.628 | 0.5 or more |
+| `gap_trk_hold_ns` | trk off to hold on (ns) | clkgen | 1.14 | 1.79 | 1.64 | 0.747 | 0.5 or more |
+| `gap_en_hold_ns` | channel gate off to hold on (ns) | clkgen | 1.03 | 1.61 | 1.46 | 0.677 | 0.5 or more |
+| `gap_hold_bp_ns` | hold off to early phase on (ns) | clkgen | 1.05 | 1.64 | 1.49 | 0.691 | 0.5 or more |
+| `gap_hold_trk_ns` | hold off to trk on (ns) | clkgen | 1.96 | 3.02 | 2.68 | 1.31 | 0.5 or more |
+| `gap_hold_en_ns` | hold off to channel gate on (ns) | clkgen | 2.12 | 3.29 | 2.94 | 1.42 | 0.5 or more |
+| `delay_clk_bp_ns` | falling clk to early phase off (ns) | clkgen | 0.315 | 0.505 | 0.502 | 0.208 |  |
+| `delay_clk_hold_ns` | falling clk to hold on (ns) | clkgen | 2.51 | 3.89 | 3.56 | 1.66 |  |
+| `delay_clk_trk_ns` | rising clk to trk on (ns) | clkgen | 2.50 | 3.89 | 3.55 | 1.66 |  |
+| `en1_early_v` | en1 before the next track (V) | clkgen | 4.1e-04 | 3.0e-04 | 2.9e-04 | 5.5e-04 | 0 |
+| `en0_en1_overlap_v` | lower of en0 and en1, at its peak (V) | clkgen | 1.7e-04 | 1.5e-04 | 1.3e-04 | 2.3e-04 | 0 |
+| `en1_on_v` | en1 in the next track (V) | clkgen | 1.20 | 1.08 | 1.08 | 1.32 | vdd |
+| `calt_early_v` | S_cal gate before its track (V) | clkgen | 3.1e-04 | 2.4e-04 | 2.3e-04 | 3.8e-04 | 0 |
+| `en1_during_cal_v` | en1 while calibrating (V) | clkgen | 1.7e-04 | 1.3e-04 | 1.3e-04 | 2.3e-04 | 0 |
+| `calt_on_v` | S_cal gate in its track (V) | clkgen | 1.20 | 1.08 | 1.08 | 1.32 | vdd |
+| `trk_skipped_v` | trk in a skipped track, with strobe (V) | clkgen | 6.2e-08 | 9.1e-08 | 1.7e-09 | 6.1e-08 | 0 |
+| `hold_skipped_min_v` | hold through the skipped track (V) | clkgen | 1.20 | 1.08 | 1.08 | 1.32 | vdd |
+| `trk_skipped2_v` | trk in a skipped track, no strobe (V) | clkgen | 2.2e-05 | 2.1e-05 | 1.7e-05 | 3.0e-05 | 0 |
+| `strobe_width_ns` | strobe width (ns) | clkgen | 50.0 | 49.9 | 49.9 | 50.0 |  |
+| `strobe_idle_v` | strobe while strobe_en is low (V) | clkgen | 0.0011 | 8.3e-04 | 8.6e-04 | 0.0014 | 0 |
+| `trk_after_v` | trk after cal and skip are released (V) | clkgen | 1.20 | 1.08 | 1.08 | 1.32 | vdd |
+| `en1_after_v` | en1 after release (V) | clkgen | 1.20 | 1.08 | 1.08 | 1.32 | vdd |
+| `calt_after_v` | S_cal gate after release (V) | clkgen | 5.9e-08 | 9.0e-08 | 1.3e-09 | 5.4e-08 | 0 |
+| `i_avg_ua` | supply current at 10 MHz (uA) | clkgen | 9.71 | 8.82 | 8.77 | 10.7 |  |
+
+## Budgets not met and checks left out
+
+These figures miss their budget in the runs above:
+
+- The bootstrapped switch holds no device within 1.32 V at ff_cold with a 0.9 V input. Gate to bulk reaches 2.03 V on XMs, XMin1 and XMin2, and gate to source or drain 1.34 V and drain to source 1.35 V from supply overshoot. Every gate to channel voltage stays under the 1.65 V limit of the process.
+- The off capacitance at vin of the bootstrapped switch is 17.8 fF to 18.8 fF against 15 fF. The vout side, on plate a, meets it.
+- The trim step is not the same at every corner: 0.285 mV at ff_cold and 0.361 mV at ss_cold against 0.3 mV. The span stays above 15 mV each way.
+- The peak kick of the comparator with swapped inputs is 0.104 mV at ff_cold against 0.1 mV, measured on a floating node. The net kick is 23 uV.
+
+The block benches leave these checks to the channel benches or do not make them: mismatch, the rail clamp on a supply ramp and a discharge, the on-resistance and capacitance of S_bp, S_sum and the level shift in th_switches, the start-up of the bias and the stability of the hold loop. Only `bootswitch_off` and `pad_esd` run at ff_hot.

@@ -1,0 +1,63 @@
+# muxsampler datasheet
+
+muxsampler selects one of four analog inputs and holds it for a 10-bit SAR ADC at 10 MS/s. Each input passes a pad protection cell and a bootstrapped switch onto the bottom plate of a 1 pF sampling capacitor. A two-stage amplifier holds the sample by flip-around, with its inputs at a fixed 0.3 V, so only its output swings. The amplifier's offset is trimmed after every reset by a six-bit current DAC with a half-step cell, under control of a two-pass successive-approximation search that cancels the comparator's own offset. The IP is built in IHP SG13G2 on sg13_lv devices, with sg13_hv devices only in the pad clamps.
+
+Every figure in this sheet comes from the schematic. The IP is not drawn yet. Each figure names the run that made it.
+
+## Ports
+
+| Port | Direction | Range | Description |
+|---|---|---|---|
+| pad0 to pad3 | input | 0.3 V to 0.9 V | analog inputs (RSSI, temperature, I and Q monitors) |
+| out | output | 0.3 V to 0.9 V | held output, for a 2 pF SAR array |
+| vref | input | 0.6 V | reference, low impedance, used by the trim DAC, the comparator and calibration |
+| vcm | input | 0.3 V | amplifier common mode, low impedance |
+| clk | input | 0 to vdd | 10 MHz, high is track |
+| sel[1:0] | input | 0 to vdd | channel, registered at the falling clk edge |
+| rst_n | input | 0 to vdd | low resets and, on release, starts a calibration |
+| trim_load | input | 0 to vdd | high at reset release restores trim_in instead of searching |
+| trim_in[6:0] | input | 0 to vdd | stored trim code, in half steps |
+| cal_done | output | 0 to vdd | calibration finished |
+| cal_clip | output | 0 to vdd | a search ended at code 0 or 63, so the offset is outside the trim range |
+| trim_out[6:0] | output | 0 to vdd | trim code in use, for storage |
+| vdd, vss | supply | 1.08 V to 1.32 V | single supply |
+
+## Operation
+
+### Phases
+
+The clock generator derives four phases from clk. The gaps below are the smallest values of the clkgen block runs over the four corners, which the fastest corner (ff_cold) sets.
+
+| Phase | High | Drives |
+|---|---|---|
+| bp | clk high, ends first | S_bp, which holds plate x at vcm |
+| trk | clk high, ends 0.5 ns or more after bp | S_fb, the selected bootstrapped switch, or S_cal while calibrating |
+| hold | clk low, starts 0.5 ns or more after trk ends | S_flip, S_sum and the level-shift recharge |
+| strobe | clk high during a skipped track | comparator |
+
+The sample is taken when bp falls (bottom-plate sampling). In track the amplifier is parked in unity gain through a 40 fF level-shift capacitor that holds out near 0.6 V, so plate x stays between about 0 V and 0.6 V at the start of hold for every input. The SAR ADC should read out in the last few nanoseconds of hold; the benches take each sample 3 ns before the next rising clk edge.
+
+### Channel selection
+
+sel[1:0] is registered at the falling edge of clk and reaches the switches through latches that are open only in hold. A change of sel therefore takes effect at the next track, and two channels are never on together. The first sample after a change is valid, because plate a is driven again in every track.
+
+### Calibration
+
+You must hold rst_n low for at least 5 us after vdd reaches 1.08 V, so that the bias has started. On release, control runs this sequence.
+
+| State | Cycles | What happens |
+|---|---|---|
+| settle | 8 | S_cal tracks vref, trim at mid-scale (code 64), the comparator is powered |
+| search A | 12 | SAR over the six-bit code, two cycles a bit, comparator inputs straight |
+| search B | 12 | the same with the comparator inputs swapped |
+| run | | trim = A + B + 1 in half steps, cal_done high, channel from sel |
+
+In each bit the trial code is applied at a rising edge, the hold that follows settles with it, the next track is skipped, and the comparator is strobed at the rising edge in the middle of the long hold. Control reads the decision at the next falling edge. cal_done rises 32 cycles after the release of rst_n. With trim_load high at release, trim_in is applied instead and cal_done rises after 2 cycles.
+
+## Electrical characteristics
+
+ELECTRICAL_TABLE
+
+## Block budgets
+
+doc/blocks.md lists the figures of each block from its own decks (`make blocks`).
