@@ -64,6 +64,8 @@ def main(argv=None):
             if not runs:
                 print(f"cycle_cost: {corner}: signoff left no run", file=sys.stderr)
                 return 1
+            # Rerun the same deck alone, with the simulator settings that signoff gave it
+            shutil.copy(ROOT / "build" / "signoff" / "cost.sim.cost" / "spice" / ".spiceinit", runs[0].parent)
             before = child_seconds()
             result = subprocess.run(runs[0].read_text().strip(), shell=True, capture_output=True, text=True)
             seconds[cycles] = child_seconds() - before

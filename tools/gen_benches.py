@@ -54,9 +54,9 @@ class Deck:
         body = list(self.lines)
         body += ["", ".control", "save " + " ".join(self.saves)]
         if any(line.startswith("A") for line in self.lines):
-            # Restore trtol: ngspice drops it to 1 whenever an XSPICE device is present, which
-            # more than doubles the run time, and the logic here only moves at clock edges.
-            body += ["set xtrtol=7"]
+            # Raise trtol: ngspice drops it to 1 whenever an XSPICE device is present. At 15 the
+            # held samples stay within 15 uV of a 1 ns gear run, in 60 % of its time.
+            body += ["set xtrtol=15"]
         body += self.control
         body += [".endc", ".end", ""]
         return "\n".join(body)
@@ -161,8 +161,7 @@ def channel(deck, supply=RAMP, ripple=None, clock_start=0.0, clock_stop=None,
         "+ trim0 trim1 trim2 trim3 trim4 trim5 trim6 ch_en0 ch_en1 ch_en2 ch_en3 cmp vdd 0 muxsampler",
         f"Xload out 0 cap_cmim w={LOAD_W}u l={LOAD_W}u",
         "",
-        "* Trapezoidal integration runs 1.4 times faster than gear here, with held samples within 10 uV",
-        ".option reltol=1e-4",
+        ".option method=gear reltol=1e-4",
     )
     deck.saves.append(BIAS_PROBE)
 
@@ -244,10 +243,10 @@ def power_deck():
     return deck
 
 
-def spectral_deck(name, title, pads, ripple=None):
+def spectral_deck(name, title, pads, ripple=None, settle=8):
     deck = Deck(name, title)
     release = fall(0) + 20
-    first = 3 + 8
+    first = 3 + settle
     channel(deck, ripple=ripple, rst_release=release, trim_load=1, trim_in=64, pads=pads)
     stop = sample_time(first + POINTS - 1) + 2
     deck.control.insert(0, f"tran {STEP:g}n {stop:g}n")
@@ -266,13 +265,13 @@ def sfdr_deck():
 def psrr_deck():
     frequency = TONE_BIN / POINTS / (PERIOD * 1e-9)
     return spectral_deck("psrr", "supply rejection bench", ["DC 0.6"] * 4,
-                         ripple=f"SIN(0 0.05 {frequency:.6g} 0 0 0)")
+                         ripple=f"SIN(0 0.05 {frequency:.6g} 0 0 0)", settle=3)
 
 
 def crosstalk_deck():
     frequency = TONE_BIN / POINTS / (PERIOD * 1e-9)
     pads = ["DC 0.6", f"SIN(0.6 0.3 {frequency:.6g} 0 0 0)", "DC 0.6", "DC 0.6"]
-    return spectral_deck("crosstalk", "crosstalk bench", pads)
+    return spectral_deck("crosstalk", "crosstalk bench", pads, settle=3)
 
 
 # Calibration: from the power-up, then held samples of pad0
@@ -447,7 +446,9 @@ def trim_range_deck():
 # Channel change: ch_en moves just after a falling edge, as the registered sel does
 def channel_deck():
     deck = Deck("channel", "channel change bench")
-    change = fall(2) + 0.3
+    # No logic acts here, so the clock starts 1 us after the supply ramp
+    start = RAMP_US * 2000 - FIRST_EDGE
+    change = fall(2, start) + 0.3
     deck.add(
         ".include netlist/muxsampler.spice",
         "",
@@ -456,7 +457,7 @@ def channel_deck():
         f"Vddb vddb 0 {RAMP}",
         "",
         "* clock through a standard-cell driver",
-        f"Vclk clk_src 0 PULSE(0 {{vdd}} {FIRST_EDGE:g}n {EDGE}n {EDGE}n {PERIOD / 2 - EDGE:g}n {PERIOD:g}n)",
+        f"Vclk clk_src 0 PULSE(0 {{vdd}} {rise(0, start):g}n {EDGE}n {EDGE}n {PERIOD / 2 - EDGE:g}n {PERIOD:g}n)",
         "Xclkdrv clk clk_src vddb 0 sg13g2_buf_4",
         "",
         "* channel enables from standard-cell drivers",
@@ -480,8 +481,8 @@ def channel_deck():
     )
     deck.saves = ["v(en0)", "v(en1)", "v(clk)", "v(vdd)"]
     deck.control += [
-        f"tran 0.01n {rise(4):g}n",
-        f"meas tran vsupply avg v(vdd) from=0 to={rise(4):g}n",
+        f"tran 0.1n {rise(4, start):g}n",
+        f"meas tran vsupply avg v(vdd) from={rise(0, start):g}n to={rise(4, start):g}n",
         "let vhalf = 0.5 * vsupply",
         f"meas tran off0 when v(en0)=$&vhalf fall=last",
         f"meas tran on1 when v(en1)=$&vhalf rise=1",

@@ -17,3 +17,11 @@ At ss_cold the constant-gm reference gives about 60 % of its typical current, so
 ## Simulation time of the channel benches
 
 The first function bench took 9 min 56 s of CPU at tt for 43 clock cycles, about 14 s a cycle. Every transient was given a 0.1 ns print step, which ngspice also takes as its largest time step, so it took at least 1,000 steps a cycle whatever the activity. The fix is a 1 ns step, with the edges still resolved by the breakpoints of the sources and by truncation-error control.
+
+## Operating point of the whole channel at ss_cold
+
+At ss_cold the DC operating point of the whole channel did not converge: gmin stepping, source stepping and the pseudo-transient all failed, and the function and sfdr benches stopped before their first time step. Each block alone converged. The cause is the floating plates of the boost capacitors, the sampling capacitor and the level-shift capacitor, which have no DC path, together with junction leakage that is far smaller at -40 C than at 27 C. In the full circuit with clkgen in hold, the closed hold loop runs through those plates. The fix is to start every channel bench from rest with the supply ramped from zero in 1 us, and to hold rst_n low with the clock still for 5 us after the ramp, as the datasheet asks of every user. The start-up bench still reports the bias current from `.op`, which at ss_cold lands on the zero-current state because that operating point does not converge.
+
+## Time step control with the logic in d_cosim
+
+ngspice lowers trtol from 7 to 1 for the whole circuit as soon as an XSPICE device is present. A 6-cycle run of the channel took 87 s of CPU so, and 51 s with `xtrtol` set back to 7. The benches now set `xtrtol` to 15 and a 20 ns largest step, which the quiet power-up can use. On the trim range bench at tt this took 142 s of CPU against 235 s for gear with trtol 7 and a 1 ns step, and moved the held samples by 15 uV or less. Trapezoidal integration ran 1.4 times faster than gear, with held samples within 16 uV, but a whole sign-off run with it stopped with a time step too small on vref in several sfdr and calibration runs, so the benches keep gear. A relative tolerance of 3e-4 would have saved another 40 %, but moved the held samples of the trim range bench by 0.1 mV, so it was not used either.
