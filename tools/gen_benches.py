@@ -232,14 +232,14 @@ def power_deck():
             pads=[f"DC {value}" for value in FUNCTION_PADS])
     start, stop = rise(first + 2), rise(first + 18)
     deck.saves += ["i(Vdd)", "v(vdd)"]
-    deck.control.insert(0, f"tran {STEP:g}n {stop + 1:g}n")
+    deck.control.insert(0, f"tran {STEP:g}n {stop + PERIOD:g}n")
     deck.control += [
         f"meas tran idd avg i(Vdd) from={start:g}n to={stop:g}n",
         f"meas tran vsupply avg v(vdd) from={start:g}n to={stop:g}n",
         "let power_mw = -idd * vsupply * 1e3",
         'echo "power_mw = $&power_mw"',
     ]
-    print_bias(deck, stop)
+    print_bias(deck, (start + stop) / 2)
     return deck
 
 
