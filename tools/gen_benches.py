@@ -54,9 +54,9 @@ class Deck:
         body = list(self.lines)
         body += ["", ".control", "save " + " ".join(self.saves)]
         if any(line.startswith("A") for line in self.lines):
-            # Raise trtol: ngspice drops it to 1 whenever an XSPICE device is present. At 15 the
-            # held samples stay within 15 uV of a 1 ns gear run, in 60 % of its time.
-            body += ["set xtrtol=15"]
+            # Restore trtol: ngspice drops it to 1 whenever an XSPICE device is present, which
+            # doubles the run time, and the logic here only moves at clock edges.
+            body += ["set xtrtol=7"]
         body += self.control
         body += [".endc", ".end", ""]
         return "\n".join(body)
