@@ -44,7 +44,7 @@ First review
      - Every bench calibrating first would have cost 35 to 45 minutes of CI on 8 cores.
      - major
      - ``trim_load`` restores a code in 2 cycles for the sfdr, psrr, crosstalk, leakage and power benches, and the channel register is logic.
-     - ``make cost`` measures the CPU time of a cycle at tt (6.1 s) and ss_cold (8.2 s), and the README records it with the wall time of the last CI run. The whole run needs about 4 hours of CPU, above the plan's estimate, so CI exceeds its 30-minute aim on 8 cores.
+     - ``make cost`` measures the CPU time of a cycle at tt (8.8 s) and ss_cold (10.2 s), and the README records it with the wall time of the last CI run. The whole run needs 5 to 6 hours of CPU, above the plan's estimate, so CI exceeds its 30-minute aim on 8 cores.
    * - R7
      - Long input devices put about 0.9 pF on inn, halving the feedback factor and costing supply rejection.
      - minor

@@ -14,7 +14,7 @@ WAIT_US = 5.0            # us, rst_n low with the clock still after the ramp
 FIRST_EDGE = (RAMP_US + WAIT_US) * 1000 + 10.0  # ns, first rising clk edge
 SAMPLE_BEFORE_EDGE = 3.0  # ns, held sample taken this long before the next track
 EDGE = 0.2               # ns, bench source edges
-STEP = 20.0              # ns, largest time step of a transient
+STEP = 5.0               # ns, largest time step of a transient
 LOAD_W = 36.5            # um, 2 pF cap_cmim load
 BIAS_PROBE = "@n.xdut.xbias.xmref.nsg13_lv_pmos[ids]"
 
@@ -95,13 +95,11 @@ def channel(deck, supply=RAMP, ripple=None, clock_start=0.0, clock_stop=None,
     deck.add(
         f"Vddb vddb 0 {supply}",
         "",
-        "* references with their source impedance and decoupling",
+        "* references with their source impedance",
         "Vref vref_src 0 0.6",
         "Rref vref_src vref 50",
-        "Cref vref 0 100p",
         "Vcm vcm_src 0 0.3",
         "Rcm vcm_src vcm 50",
-        "Ccm vcm 0 100p",
         "",
     )
 

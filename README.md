@@ -34,14 +34,14 @@ The project needs these tools on PATH: `signoff` (the sign-off command, installe
 
 ## Simulation cost
 
-`make cost` runs the whole channel for 4 clock cycles after its power-up and subtracts a run that stops at the first clock edge. It measured, on this project's 8-core machine:
+`make cost` runs the whole channel for 4 clock cycles after its power-up and subtracts a run that stops at the first clock edge. It measured, on this project's 8-core machine while a CI run used the other cores:
 
 | Corner | CPU time a clock cycle | CPU time of the power-up |
 |---|---|---|
-| tt | 6.1 s | 6.0 s |
-| ss_cold | 8.2 s | 17.7 s |
+| tt | 8.8 s | 6.6 s |
+| ss_cold | 10.2 s | 27.5 s |
 
-A whole sign-off run simulates about 2,150 clock cycles of the full channel (24 calibrations with mismatch, 13 spectral runs of about 70 cycles and the rest), so it needs about 4 hours of CPU. CI_WALL
+A whole sign-off run simulates about 2,150 clock cycles of the full channel (24 calibrations with mismatch, 13 spectral runs of 70 to 75 cycles and the rest), so it needs about 5 to 6 hours of CPU. CI_WALL
 
 ## Layout of the repository
 

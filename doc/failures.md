@@ -24,4 +24,4 @@ At ss_cold the DC operating point of the whole channel did not converge: gmin st
 
 ## Time step control with the logic in d_cosim
 
-ngspice lowers trtol from 7 to 1 for the whole circuit as soon as an XSPICE device is present. A 6-cycle run of the channel took 87 s of CPU so, and 51 s with `xtrtol` set back to 7. The benches now set `xtrtol` back to 7 and a 20 ns largest step, which the quiet power-up can use. On the trim range bench at tt this took 173 s of CPU against 235 s with a 1 ns step, and moved the held samples by 5 uV or less. With `xtrtol` at 15 the same bench took 142 s, but a whole sign-off run then stopped with a time step too small on vref or vcm in one sfdr and two calibration runs, and the schematic SFDR fell by 3 dB to 6 dB, so 15 is not used. Trapezoidal integration ran 1.4 times faster than gear, with held samples within 16 uV, but a whole sign-off run with it stopped with a time step too small on vref in several sfdr and calibration runs, so the benches keep gear. A relative tolerance of 3e-4 would have saved another 40 %, but moved the held samples of the trim range bench by 0.1 mV, so it was not used either.
+ngspice lowers trtol from 7 to 1 for the whole circuit as soon as an XSPICE device is present. A 6-cycle run of the channel took 87 s of CPU so, and 51 s with `xtrtol` set back to 7. The benches now set `xtrtol` back to 7 and a 5 ns largest step. A 20 ns step was faster (173 s of CPU against 235 s with a 1 ns step on the trim range bench at tt, with held samples within 5 uV), but in a whole sign-off run some runs then stopped with a time step too small during the supply ramp or at a clock edge, on the 100 pF decoupling node of vref. The benches now feed vref and vcm through 50 Ohm without that capacitor, and keep the 5 ns step. With `xtrtol` at 15 the same bench took 142 s, but a whole sign-off run then stopped with a time step too small on vref or vcm in one sfdr and two calibration runs, and the schematic SFDR fell by 3 dB to 6 dB, so 15 is not used. Trapezoidal integration ran 1.4 times faster than gear, with held samples within 16 uV, but a whole sign-off run with it stopped with a time step too small on vref in several sfdr and calibration runs, so the benches keep gear. A relative tolerance of 3e-4 would have saved another 40 %, but moved the held samples of the trim range bench by 0.1 mV, so it was not used either.
