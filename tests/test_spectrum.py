@@ -157,3 +157,14 @@ def test_cli_withholds_schematic_sfdr(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "sfdr_db =" not in result.stdout
     assert "sfdr_schematic_db = 60.000" in result.stdout
+
+
+def test_cli_scales_a_record_in_microvolts(tmp_path):
+    record = tmp_path / "held.txt"
+    values = (tone(amplitude=3e-7, cycles=7, offset=0.0)) * 1e6
+    record.write_text("\n".join(f"{value:.6g}" for value in values) + "\n")
+    result = run_cli("bin", str(record), "--points", "64", "--bin", "7", "--scale", "1e-6", "--reference", "0.3",
+                     "--ratio", "level", "--name", "crosstalk_dbc")
+    assert result.returncode == 0, result.stderr
+    figure = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figure["crosstalk_dbc"]) == pytest.approx(-120.0, abs=0.01)

@@ -121,6 +121,7 @@ def main(argv=None):
     parser.add_argument("--points", type=int, required=True)
     parser.add_argument("--bin", type=int, required=True, dest="signal_bin")
     parser.add_argument("--name", default=None, help="figure name to print")
+    parser.add_argument("--scale", type=float, default=1.0, help="volts per unit of the record")
     parser.add_argument("--extracted", default="",
                         help="sfdr mode: comma-separated cells that must be extracted; with a schematic "
                              "in the run the figure is printed as NAME_schematic only")
@@ -135,7 +136,7 @@ def main(argv=None):
         path = os.path.join(os.environ["SIGNOFF_DIR"], path)
 
     try:
-        samples = read_record(path)
+        samples = [value * args.scale for value in read_record(path)]
         if args.measure == "sfdr":
             value, signal, spur_bin = sfdr(samples, args.points, args.signal_bin)
             name = args.name or "sfdr_db"
