@@ -182,9 +182,9 @@ def held_samples(deck, cycles, node="v(out)"):
 
 
 def write_record(deck, names, path="held.txt"):
-    """Held samples in uV about 0.6 V: echo keeps only six digits, too few for a -120 dBc spur in volts."""
+    """Held samples in nV about 0.6 V: echo keeps only six digits, too few for a -130 dBc spur in volts."""
     for index, name in enumerate(names):
-        deck.control.append(f"let record{index} = ({name} - 0.6) * 1e6")
+        deck.control.append(f"let record{index} = ({name} - 0.6) * 1e9")
     deck.control.append(f'echo "$&record0" > {path}')
     deck.control += [f'echo "$&record{index}" >> {path}' for index in range(1, len(names))]
 

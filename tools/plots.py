@@ -19,8 +19,8 @@ import spectrum  # noqa: E402
 from results_table import CORNERS, corner_of  # noqa: E402
 
 
-def spectrum_plot(held, out, title):
-    record = spectrum.check_record(spectrum.read_record(held), 64, 31)
+def spectrum_plot(held, out, title, scale):
+    record = spectrum.check_record([value * scale for value in spectrum.read_record(held)], 64, 31)
     levels = spectrum.amplitudes(record)
     signal = levels[31]
     decibels = 20 * np.log10(np.maximum(levels, 1e-12) / signal)
@@ -43,9 +43,9 @@ def offset_plot(values, out, title):
     with open(values, newline="") as handle:
         for record in csv.DictReader(handle):
             corner = corner_of(record["where"])
-            if record["row"].startswith("Offset before trim"):
+            if record["row"] == "offset_before_trim":
                 raw[corner].append(float(record["value"]))
-            elif record["row"].startswith("Offset after calibration"):
+            elif record["row"] == "offset":
                 trimmed[corner].append(float(record["value"]))
     if not any(trimmed.values()):
         raise SystemExit(f"plots: no calibration figures in {values}")
@@ -69,6 +69,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="draw the datasheet plots")
     parser.add_argument("run", help="a signoff run folder, such as build/signoff/muxsampler")
     parser.add_argument("--out", default=str(ROOT / "doc"))
+    parser.add_argument("--scale", type=float, default=1e-9, help="volts per unit of the held records")
     args = parser.parse_args(argv)
     run = pathlib.Path(args.run)
     out = pathlib.Path(args.out)
@@ -76,7 +77,7 @@ def main(argv=None):
     # Draw the spectrum at the typical corner and the offsets of every sample
     held = run / "spec" / "sfdr" / "tt" / "held.txt"
     print(f"plots: spectrum from {held}")
-    spectrum_plot(held, out / "spectrum_tt.png", "Held samples, 31/64 fs, 0.6 Vpp, tt, schematic")
+    spectrum_plot(held, out / "spectrum_tt.png", "Held samples, 31/64 fs, 0.6 Vpp, tt, schematic", args.scale)
     values = run / "spec" / "values.csv"
     print(f"plots: offsets from {values}")
     offset_plot(values, out / "offset.png", "Offset with mismatch, 6 samples a corner, schematic")

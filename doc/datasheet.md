@@ -56,7 +56,28 @@ In each bit the trial code is applied at a rising edge, the hold that follows se
 
 ## Electrical characteristics
 
-ELECTRICAL_TABLE
+The figures come from the CI run of commit fab94f9 (`.ci/run` on a clean clone, which ended SIGNOFF FAIL on one item, the crosstalk row at tt), all from the schematic. tools/results_table.py wrote the table from that run's spec/values.csv. A range is the spread over the mismatch samples, or over the `at` settings of a row. The sfdr rows have no figure because the sfdr bench withholds sfdr_db while the core is simulated from its schematic; the schematic gives sfdr_schematic_db of 85.040 dB at ff_cold, 83.685 dB at ff_cold at 85 C, 63.506 dB at ss_cold, 68.504 dB at ss_hot, 81.898 dB at tt. The crosstalk row is missing from this table: in that run the held records were written in volts with six digits, so the tt run gave 64 equal samples and no figure, and the bin 7 levels of -118 dBc to -131 dBc at the other corners were that rounding. The records are now written in nV, but a run of the crosstalk bench at tt with them still gave 64 equal samples, because meas keeps seven digits (0.1 uV at 0.6 V). The crosstalk row therefore stands in signoff/pending until the held samples are taken at a finer resolution. The rows of the model, the logic bench and the logic flow have no bench yet. signoff/pending lists all of them.
+
+| Row | Unit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| function_tt | mV | 0.1279 |  |  |  |
+| function | mV | 0.1279 | 0.2909 | 0.2568 | 0.0885 |
+| offset | mV | -0.1972 to 0.05735 | -0.0614 to 0.2124 | -0.3949 to 0.1318 | -0.4062 to 0.1379 |
+| offset_before_trim | mV | -1.593 to 3.346 | -1.051 to 3.763 | 0.143 to 4.086 | -1.636 to 3.209 |
+| calibration_cycles | cycles | 32 | 32 | 32 | 32 |
+| psrr | dB | 46.74 | 45.95 | 49.7 | 47.24 |
+| leakage | nA | 0.02566 to 0.7182 | 0.05115 to 0.08912 | 0.05115 to 0.08912 | 0.3344 to 4.208 |
+| power | mW | 0.7033 |  |  |  |
+| stability | deg | 65.08 | 63.92 | 64.11 | 65.31 |
+| startup | us | 0.932 | 0.9317 | 0.9519 | 0.9354 |
+| trim_range | mV | 20.28 | 22.5 | 22.93 | 18.13 |
+| channel_break | ns | 51.15 | 51.78 | 51.62 | 50.78 |
+
+The spectrum of the held samples at tt and the offsets of every mismatch sample, from the same run:
+
+![Spectrum of held samples at tt](spectrum_tt.png)
+
+![Offset before and after calibration](offset.png)
 
 ## Block budgets
 

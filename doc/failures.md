@@ -25,3 +25,7 @@ At ss_cold the DC operating point of the whole channel did not converge: gmin st
 ## Time step control with the logic in d_cosim
 
 ngspice lowers trtol from 7 to 1 for the whole circuit as soon as an XSPICE device is present. A 6-cycle run of the channel took 87 s of CPU so, and 51 s with `xtrtol` set back to 7. The benches now set `xtrtol` back to 7 and a 5 ns largest step. A 20 ns step was faster (173 s of CPU against 235 s with a 1 ns step on the trim range bench at tt, with held samples within 5 uV), but in a whole sign-off run some runs then stopped with a time step too small during the supply ramp or at a clock edge, on the 100 pF decoupling node of vref. The benches now feed vref and vcm through 50 Ohm without that capacitor, and keep the 5 ns step. With `xtrtol` at 15 the same bench took 142 s, but a whole sign-off run then stopped with a time step too small on vref or vcm in one sfdr and two calibration runs, and the schematic SFDR fell by 3 dB to 6 dB, so 15 is not used. Trapezoidal integration ran 1.4 times faster than gear, with held samples within 16 uV, but a whole sign-off run with it stopped with a time step too small on vref in several sfdr and calibration runs, so the benches keep gear. A relative tolerance of 3e-4 would have saved another 40 %, but moved the held samples of the trim range bench by 0.1 mV, so it was not used either.
+
+## Crosstalk rounded to nothing at tt
+
+In the whole sign-off run the crosstalk bench at tt gave no figure: the spectrum tool refused a bin level of exactly zero. ngspice's echo printed each held sample with six digits, so 1 uV was the finest step in volts, and the bin 7 levels of -118 dBc to -131 dBc at the other corners were that rounding, not crosstalk. A record in uV about 0.6 V still showed 64 equal samples at tt. Every held record is now written in nV about 0.6 V, and the spectrum tool scales it back with `--scale 1e-9`. That did not fix it: a crosstalk run at tt still gave 64 equal samples, because meas itself keeps seven digits, 0.1 uV at 0.6 V. The crosstalk row stays pending until the samples are taken at a finer resolution, for example as differences from vref inside the measure.
