@@ -17,6 +17,7 @@ EDGE = 0.2               # ns, bench source edges
 STEP = 5.0               # ns, largest time step of a transient
 LOAD_W = 36.5            # um, 2 pF cap_cmim load
 BIAS_PROBE = "@n.xdut.xbias.xmref.nsg13_lv_pmos[ids]"
+SOLVER = ".option method=gear reltol=1e-4"
 
 SIN_BIN = 31
 TONE_BIN = 7
@@ -159,7 +160,7 @@ def channel(deck, supply=RAMP, ripple=None, clock_start=0.0, clock_stop=None,
         "+ trim0 trim1 trim2 trim3 trim4 trim5 trim6 ch_en0 ch_en1 ch_en2 ch_en3 cmp vdd 0 muxsampler",
         f"Xload out 0 cap_cmim w={LOAD_W}u l={LOAD_W}u",
         "",
-        ".option method=gear reltol=1e-4",
+        SOLVER,
     )
     deck.saves.append(BIAS_PROBE)
 
@@ -478,7 +479,7 @@ def channel_deck():
         "Xcs a x sampcap",
         "Rx x 0 1k",
         "",
-        ".option method=gear reltol=1e-4",
+        SOLVER,
     )
     deck.saves = ["v(en0)", "v(en1)", "v(clk)", "v(vdd)"]
     deck.control += [
@@ -528,7 +529,7 @@ def stability_deck():
         "Cinject inn inject 1",
         "Vinject inject 0 DC 0 AC 1",
         "",
-        ".option method=gear reltol=1e-4",
+        SOLVER,
     )
     deck.saves = ["v(inn_loop)", "v(out)", "v(inn)", "@n.xbias.xmref.nsg13_lv_pmos[ids]"]
     deck.control += [
