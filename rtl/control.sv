@@ -20,13 +20,11 @@ module control (
 );
 
   localparam int SettleCycles = 8;
-  localparam int SearchCycles = 12;
 
-  typedef enum logic [2:0] {
+  typedef enum logic [1:0] {
     Settle,
     SearchA,
     SearchB,
-    Load,
     Run
   } mode_t;
 
@@ -35,57 +33,62 @@ module control (
   logic [5:0] code;
   logic [5:0] bit_mask;
   logic [5:0] code_a;
-  logic       too_high;
   logic [1:0] sel_q;
   logic       run_q;
 
-  // Resolve the bit under trial with the last decision
-  function automatic logic [5:0] resolved(input logic [5:0] c, input logic [5:0] m, input logic high);
-    return high ? (c & ~m) : c;
-  endfunction
+  // Keep or drop the bit under trial; swap inverts the comparator's sense
+  logic [5:0] kept;
+  assign kept = (cmp ^ swap) ? (code & ~bit_mask) : code;
 
-  logic [5:0] code_final;
-  assign code_final = resolved(code, bit_mask, too_high);
-
-  // Rising edge: trial codes and mode
-  always_ff @(posedge clk or negedge rst_n) begin
+  // Every register moves at the falling edge. A trial code applied here gets one ordinary
+  // hold, which recharges the level-shift capacitor, and one track before its strobed hold.
+  always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      mode     <= Settle;
-      count    <= '0;
-      code     <= 6'd32;
-      bit_mask <= 6'd32;
-      code_a   <= '0;
-      trim     <= 7'd64;
-      swap     <= 1'b0;
-      cal_done <= 1'b0;
-      cal_clip <= 1'b0;
+      mode      <= Settle;
+      count     <= '0;
+      code      <= 6'd32;
+      bit_mask  <= 6'd32;
+      code_a    <= '0;
+      trim      <= 7'd64;
+      swap      <= 1'b0;
+      cal_done  <= 1'b0;
+      cal_clip  <= 1'b0;
+      cal_hold  <= 1'b0;
+      strobe_en <= 1'b0;
+      cal       <= 1'b1;
+      sel_q     <= '0;
+      run_q     <= 1'b0;
     end else begin
+      sel_q     <= sel;
+      run_q     <= (mode == Run);
+      cal       <= (mode != Run);
+      strobe_en <= (mode != Run);
+
       case (mode)
         Settle: begin
           count <= count + 1'b1;
           if (trim_load && count == 0) begin
             // Restore a stored code in place of a search
-            mode <= Load;
-            trim <= trim_in;
+            mode     <= Run;
+            trim     <= trim_in;
+            cal_done <= 1'b1;
           end else if (count == SettleCycles - 1) begin
-            mode     <= SearchA;
-            count    <= '0;
-            code     <= 6'd32;
-            bit_mask <= 6'd32;
-            trim     <= {6'd32, 1'b0};
+            mode <= SearchA;
           end
         end
 
         SearchA, SearchB: begin
-          count <= count + 1'b1;
-          if (count[0]) begin
+          if (!cal_hold) begin
+            // Skip the next track, so the comparator is strobed in the middle of a long hold
+            cal_hold <= 1'b1;
+          end else begin
+            cal_hold <= 1'b0;
             if (bit_mask == 6'd1) begin
               // Close this search with its last decision
-              if (code_final == 6'd0 || code_final == 6'd63) cal_clip <= 1'b1;
-              count <= '0;
+              if (kept == 6'd0 || kept == 6'd63) cal_clip <= 1'b1;
               if (mode == SearchA) begin
                 mode     <= SearchB;
-                code_a   <= code_final;
+                code_a   <= kept;
                 swap     <= 1'b1;
                 code     <= 6'd32;
                 bit_mask <= 6'd32;
@@ -93,50 +96,20 @@ module control (
               end else begin
                 mode     <= Run;
                 swap     <= 1'b0;
-                trim     <= {1'b0, code_a} + {1'b0, code_final} + 7'd1;
+                trim     <= {1'b0, code_a} + {1'b0, kept} + 7'd1;
                 cal_done <= 1'b1;
               end
             end else begin
               // Apply the next trial bit
-              code     <= code_final | (bit_mask >> 1);
+              code     <= kept | (bit_mask >> 1);
               bit_mask <= bit_mask >> 1;
-              trim     <= {code_final | (bit_mask >> 1), 1'b0};
+              trim     <= {kept | (bit_mask >> 1), 1'b0};
             end
           end
         end
 
-        Load: begin
-          mode     <= Run;
-          cal_done <= 1'b1;
-        end
-
         default: ;
       endcase
-    end
-  end
-
-  // Falling edge: hold requests, decisions, channel register
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      cal_hold     <= 1'b0;
-      too_high     <= 1'b0;
-      strobe_en    <= 1'b0;
-      cal          <= 1'b1;
-      sel_q        <= '0;
-      run_q        <= 1'b0;
-    end else begin
-      sel_q     <= sel;
-      run_q     <= (mode == Run);
-      cal       <= (mode != Run);
-      strobe_en <= (mode == Settle) || (mode == SearchA) || (mode == SearchB);
-
-      if (cal_hold) begin
-        // Read the comparator one strobe after the trial; swap inverts its sense
-        too_high <= cmp ^ swap;
-        cal_hold <= 1'b0;
-      end else if ((mode == SearchA || mode == SearchB) && !count[0]) begin
-        cal_hold <= 1'b1;
-      end
     end
   end
 

@@ -6,6 +6,7 @@ module control_tb;
   localparam real Period = 100.0;
   localparam real StepMv = 0.3;
   localparam real ResolveNs = 10.0;
+  localparam real MemoryGain = 0.08;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'bx;
@@ -25,6 +26,7 @@ module control_tb;
   real amp_offset_mv = 0.0;
   real cmp_offset_mv = 0.0;
   real trim_changed_at = 0.0;
+  logic [6:0] last_hold_trim = 7'd64;
   int strobes = 0;
 
   control dut (.*);
@@ -35,12 +37,16 @@ module control_tb;
   wire strobe = clk & cal_hold & strobe_en;
   always @(trim) trim_changed_at = $realtime;
 
+  // Remember the code of the last hold before a track: the level-shift capacitor carries it
+  always @(posedge clk) if (!cal_hold) last_hold_trim = trim;
+
   always @(posedge strobe) begin
     real settled_for, out_mv, decision_mv, strobe_at;
     strobes++;
     strobe_at = $realtime;
     settled_for = strobe_at - trim_changed_at;
-    out_mv = amp_offset_mv + (real'(trim) - 64.0) * StepMv;
+    out_mv = amp_offset_mv + (real'(trim) - 64.0) * StepMv
+             + MemoryGain * (real'(trim) - real'(last_hold_trim)) * StepMv;
     decision_mv = swap ? (-out_mv + cmp_offset_mv) : (out_mv + cmp_offset_mv);
     cmp = 1'bx;
     #(ResolveNs);
