@@ -2,7 +2,9 @@
 .subckt th_switches a x inn out vcm vref bp sum sum_b fb fb_b cal cal_b vdd vss
 
 * Sample on the bottom plate
-XMbp x bp vcm vss sg13_lv_nmos w=3u l=0.13u ng=2 ; 1 kOhm at ss_cold: track tau 2.3 ns with the source
+* Keep S_bp far below the source resistance: the track current through it moves x,
+* and its Vds-dependent resistance turns that into a second harmonic of the input slope.
+XMbp x bp vcm vss sg13_lv_nmos w=12u l=0.13u ng=8 ; 250 Ohm at ss_cold: x within 5 mV of vcm, HD2 -82 dBc
 
 * Join x to the amplifier in hold
 XMsum x sum inn vss sg13_lv_nmos w=2u l=0.13u ng=1 ; 1.4 kOhm at ss_cold: pole with inn above 1 GHz
