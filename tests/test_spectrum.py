@@ -168,3 +168,16 @@ def test_cli_scales_a_record_in_microvolts(tmp_path):
     assert result.returncode == 0, result.stderr
     figure = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figure["crosstalk_dbc"]) == pytest.approx(-120.0, abs=0.01)
+    assert float(figure["crosstalk_level_v"]) == pytest.approx(3e-7, rel=1e-4)
+
+
+# Two bin figures of one bench must not share a name
+def test_cli_names_the_level_after_the_figure(tmp_path):
+    record = tmp_path / "floor.txt"
+    record.write_text("\n".join(f"{value:.9f}" for value in tone(amplitude=2e-3, cycles=7, offset=0.0)) + "\n")
+    result = run_cli("bin", str(record), "--points", "64", "--bin", "7", "--reference", "0.3",
+                     "--name", "floor_dbc")
+    assert result.returncode == 0, result.stderr
+    figure = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert set(figure) == {"floor_level_v", "floor_dbc"}
+    assert float(figure["floor_level_v"]) == pytest.approx(2e-3, rel=1e-6)

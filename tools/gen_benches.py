@@ -2,6 +2,7 @@
 """Bench generator"""
 
 import argparse
+import math
 import pathlib
 import sys
 
@@ -17,7 +18,7 @@ EDGE = 0.2               # ns, bench source edges
 STEP = 5.0               # ns, largest time step of a transient
 LOAD_W = 36.5            # um, 2 pF cap_cmim load
 BIAS_PROBE = "@n.xdut.xbias.xmref.nsg13_lv_pmos[ids]"
-SOLVER = ".option method=gear reltol=1e-4"
+SOLVER = ".option method=gear"
 
 SIN_BIN = 31
 TONE_BIN = 7
@@ -80,6 +81,15 @@ def logic_source(name, events, node):
             f"X{name}drv {node} {node}_src vddb 0 sg13g2_buf_1"]
 
 
+def bridge_source(name, events, node):
+    """Logic input of the d_cosim bridge: a level that never changes comes from a DC source."""
+    levels = {level for _, level in events}
+    if len(levels) <= 1 and all(time == 0 for time, _ in events):
+        level = events[0][1] if events else 0
+        return [f"V{name} {node} 0 {{{level}*vdd}}"]
+    return logic_source(name, events, node)
+
+
 RAMP = f"PWL(0 0 {RAMP_US:g}u {{vdd}})"
 
 
@@ -106,30 +116,37 @@ def channel(deck, supply=RAMP, ripple=None, clock_start=0.0, clock_stop=None,
 
     deck.add("* pads from 1 kOhm sources")
     for index, source in enumerate(pads):
-        deck.add(f"Vpad{index} pad{index}_src 0 {source}",
-                 f"Rpad{index} pad{index}_src pad{index} 1k")
+        parts = [source] if isinstance(source, str) else list(source)
+        nodes = [f"pad{index}_src"] + [f"pad{index}_s{part}" for part in range(1, len(parts))] + ["0"]
+        for part, text in enumerate(parts):
+            deck.add(f"Vpad{index}{'abcdefgh'[part] if part else ''} {nodes[part]} {nodes[part + 1]} {text}")
+        deck.add(f"Rpad{index} pad{index}_src pad{index} 1k")
     deck.add("")
 
     deck.add("* clock through a standard-cell driver")
     start = clock_start + FIRST_EDGE
-    if clock_stop is None:
-        deck.add(f"Vclk clk_src 0 PULSE(0 {{vdd}} {start:g}n {EDGE}n {EDGE}n {PERIOD / 2 - EDGE:g}n {PERIOD:g}n)")
-    else:
-        deck.add(f"Vclk clk_src 0 PULSE(0 {{vdd}} {start:g}n {EDGE}n {EDGE}n {PERIOD / 2 - EDGE:g}n {PERIOD:g}n)",
-                 f"Vstop clk_stop 0 PWL(0 0 {clock_stop:g}n 0 {clock_stop + EDGE:g}n {{vdd}})",
-                 "Xstop clk_or clk_src clk_stop vddb 0 sg13g2_or2_1")
+    deck.add(f"Vclk clk_src 0 PULSE(0 {{vdd}} {start:g}n {EDGE}n {EDGE}n {PERIOD / 2 - EDGE:g}n {PERIOD:g}n)")
+    if clock_stop is not None:
+        # Hold the clock high (track) between each stop and its restart
+        events = []
+        for stop, restart in clock_stop:
+            events.append((stop, 1))
+            if restart is not None:
+                events.append((restart, 0))
+        deck.add(logic_source("stop", events, "clk_stop")[0],
+                 "Xstop clk_or clk_src clk_stop_src vddb 0 sg13g2_or2_1")
     deck.add(f"Xclkdrv clk {'clk_or' if clock_stop is not None else 'clk_src'} vddb 0 sg13g2_buf_4", "")
 
-    deck.add("* logic inputs through standard-cell drivers")
+    deck.add("* logic inputs, through standard-cell drivers where they change")
     resets = [(rst_release, 1)] if not isinstance(rst_release, list) else rst_release
     codes = [(0, trim_in)] if isinstance(trim_in, int) else trim_in
     deck.add(*logic_source("rst", resets, "rst_n"))
-    deck.add(*logic_source("load", [(0, trim_load)], "trim_load"))
+    deck.add(*bridge_source("load", [(0, trim_load)], "trim_load"))
     for bit in range(7):
-        deck.add(*logic_source(f"tin{bit}", [(time, (code >> bit) & 1) for time, code in codes], f"trim_in{bit}"))
+        deck.add(*bridge_source(f"tin{bit}", [(time, (code >> bit) & 1) for time, code in codes], f"trim_in{bit}"))
     for bit in range(2):
         events = [(time, (value >> bit) & 1) for time, value in sel_events]
-        deck.add(*logic_source(f"sel{bit}", events, f"sel{bit}"))
+        deck.add(*bridge_source(f"sel{bit}", events, f"sel{bit}"))
     deck.add("")
 
     inputs = ["cmp"] + [f"trim_in{bit}" for bit in range(6, -1, -1)] + ["trim_load", "sel1", "sel0", "rst_n", "clk"]
@@ -173,19 +190,23 @@ def print_bias(deck, time):
     ]
 
 
-def held_samples(deck, cycles, node="v(out)"):
-    """meas lines for held samples at the end of the given holds."""
+def held_samples(deck, cycles):
+    """meas lines for held samples at the end of the given holds, taken against vref."""
+    # Subtract vref before the measure: meas keeps seven digits, 0.1 uV at 0.6 V.
+    deck.control.append("let dout = v(out) - v(vref_src)")
+    if "v(vref_src)" not in deck.saves:
+        deck.saves.append("v(vref_src)")
     names = []
     for index, (cycle, start) in enumerate(cycles):
-        deck.control.append(f"meas tran held{index} find {node} at={sample_time(cycle, start):g}n")
+        deck.control.append(f"meas tran held{index} find dout at={sample_time(cycle, start):g}n")
         names.append(f"held{index}")
     return names
 
 
 def write_record(deck, names, path="held.txt"):
-    """Held samples in nV about 0.6 V: echo keeps only six digits, too few for a -130 dBc spur in volts."""
+    """Held samples in nV against vref."""
     for index, name in enumerate(names):
-        deck.control.append(f"let record{index} = ({name} - 0.6) * 1e9")
+        deck.control.append(f"let record{index} = {name} * 1e9")
     deck.control.append(f'echo "$&record0" > {path}')
     deck.control += [f'echo "$&record{index}" >> {path}' for index in range(1, len(names))]
 
@@ -245,15 +266,18 @@ def power_deck():
     return deck
 
 
-def spectral_deck(name, title, pads, ripple=None, settle=8):
+def spectral_deck(name, title, pads, ripple=None, settle=8, floor_after=None):
+    """64 held samples after trim_load; with floor_after, 64 more from that cycle on, written to floor.txt."""
     deck = Deck(name, title)
     release = fall(0) + 20
     first = 3 + settle
     channel(deck, ripple=ripple, rst_release=release, trim_load=1, trim_in=64, pads=pads)
-    stop = sample_time(first + POINTS - 1) + 2
-    deck.control.insert(0, f"tran {STEP:g}n {stop:g}n")
-    names = held_samples(deck, [(first + index, 0.0) for index in range(POINTS)])
-    write_record(deck, names)
+    records = [("held.txt", first)] + ([("floor.txt", floor_after)] if floor_after else [])
+    stop = sample_time(records[-1][1] + POINTS - 1) + 2
+    deck.control.append(f"tran {STEP:g}n {stop:g}n")
+    for path, start in records:
+        names = held_samples(deck, [(start + index, 0.0) for index in range(POINTS)])
+        write_record(deck, names, path)
     print_bias(deck, sample_time(first))
     return deck
 
@@ -272,109 +296,155 @@ def psrr_deck():
 
 def crosstalk_deck():
     frequency = TONE_BIN / POINTS / (PERIOD * 1e-9)
-    pads = ["DC 0.6", f"SIN(0.6 0.3 {frequency:.6g} 0 0 0)", "DC 0.6", "DC 0.6"]
-    return spectral_deck("crosstalk", "crosstalk bench", pads, settle=3)
+    settle = 3
+    last = sample_time(3 + settle + POINTS - 1)
+
+    # Cancel the tone at its first zero crossing after the last held sample with a second
+    # source in series, so a floor record with the aggressor at DC follows in the same run.
+    half_period = 0.5e9 / frequency
+    silence = math.ceil((last + 5.0) / half_period) * half_period
+    phase = (180.0 + 360.0 * frequency * silence * 1e-9) % 360.0
+    tone = f"SIN(0.6 0.3 {frequency:.6g} 0 0 0)"
+    cancel = f"SIN(0 0.3 {frequency:.6g} {silence:.6f}n 0 {phase:.6f})"
+    floor_after = math.ceil((silence - rise(0)) / PERIOD) + settle
+    pads = ["DC 0.6", [tone, cancel], "DC 0.6", "DC 0.6"]
+    return spectral_deck("crosstalk", "crosstalk bench", pads, settle=settle, floor_after=floor_after)
 
 
 # Calibration: from the power-up, then held samples of pad0
+CAL_DONE_FALL = 33               # falling edge that raises cal_done, counted as fall()
+SEARCH_FALLS = 12                # falling edges of one search
+
+
 def calibration_deck():
     deck = Deck("calibration", "calibration bench")
-    start = 0.0
-    release = fall(1, start) + 20
+    release = fall(1) + 20
     channel(deck, rst_release=release, pads=["DC 0.6"] * 4)
 
-    # rising edge k after release is rise(1 + k); search A closes at edge 20, B at edge 32
-    last_a_trial = rise(1 + 19, start) - 5
-    a_decision = fall(1 + 19, start) + 5
-    last_strobe = rise(1 + 31, start)
-    raw_cycle = 1 + 7
-    trimmed = [1 + 33, 1 + 34]
-    stop = sample_time(trimmed[-1], start) + 2
+    # The run ends just after the planned samples. Every later instant comes from the measured
+    # cal_done edge, so a calibration that ends late pushes its samples past the end and the
+    # measures fail instead of reading a trial code's offset.
+    raw_cycle = 8
+    planned = [CAL_DONE_FALL + 2, CAL_DONE_FALL + 3]
+    stop = sample_time(planned[-1]) + 2
     deck.control.insert(0, f"tran {STEP:g}n {stop:g}n")
 
     bits = " + ".join(f"(v(trim{bit}) gt 0.5 * vsupply) * {1 << bit}" for bit in range(7))
     deck.control += [
-        f"meas tran vsupply find v(vdd) at={rise(1, start):g}n",
-        "let code = " + bits,
-        f"meas tran raw find v(out) at={sample_time(raw_cycle, start):g}n",
-        f"meas tran vref_raw find v(vref) at={sample_time(raw_cycle, start):g}n",
-        "let raw_offset_mv = (raw - vref_raw) * 1e3",
-        'echo "raw_offset_mv = $&raw_offset_mv"',
-    ]
-    for index, cycle in enumerate(trimmed):
-        deck.control.append(f"meas tran trimmed{index} find v(out) at={sample_time(cycle, start):g}n")
-    deck.control += [
-        "let offset_mv = ((trimmed0 + trimmed1) / 2 - 0.6) * 1e3",
-        'echo "offset_mv = $&offset_mv"',
+        "let dout = v(out) - v(vref_src)",
+        "let dcmp = v(out) - v(vref)",
+        f"meas tran vsupply find v(vdd) at={rise(1):g}n",
         "let vhalf = 0.5 * vsupply",
+        "let code = " + bits,
+        f"meas tran raw find dout at={sample_time(raw_cycle):g}n",
+        "let raw_offset_mv = raw * 1e3",
+        'echo "raw_offset_mv = $&raw_offset_mv"',
+
+        "* count cycles to cal_done",
         "meas tran t_done when v(cal_done)=$&vhalf rise=1",
         f"let cal_cycles = floor((t_done - {release:g}e-9) / {PERIOD:g}e-9) + 1",
         'echo "cal_cycles = $&cal_cycles"',
-        f"meas tran a_trial find code at={last_a_trial:g}n",
-        f"meas tran a_high find v(cmp) at={a_decision:g}n",
+        f"let done_fall = floor((t_done - {fall(0):g}e-9) / {PERIOD:g}e-9 + 0.5)",
+        'echo "done_fall = $&done_fall"',
+
+        "* sample the first two channel holds after cal_done",
+        f"let t_sample0 = {rise(0):g}e-9 + (done_fall + 3) * {PERIOD:g}e-9 - {SAMPLE_BEFORE_EDGE:g}e-9",
+        f"let t_sample1 = t_sample0 + {PERIOD:g}e-9",
+        "meas tran trimmed0 find dout at=$&t_sample0",
+        "meas tran trimmed1 find dout at=$&t_sample1",
+        "let offset_mv = (trimmed0 + trimmed1) / 2 * 1e3",
+        'echo "offset_mv = $&offset_mv"',
+
+        "* read both codes at the edges that closed their searches",
+        f"let t_close_a = {fall(0):g}e-9 + (done_fall - {SEARCH_FALLS}) * {PERIOD:g}e-9 - 5e-9",
+        "meas tran a_trial find code at=$&t_close_a",
+        "meas tran a_high find v(cmp) at=$&t_close_a",
         "let code_a = floor(a_trial / 2) - (a_high gt 0.5 * vsupply)",
         'echo "code_a = $&code_a"',
-        f"meas tran final_code find code at={sample_time(trimmed[-1], start):g}n",
+        "meas tran final_code find code at=$&t_sample1",
         "let code_b = final_code - code_a - 1",
         'echo "code_b = $&code_b"',
         'echo "final_code = $&final_code"',
-        f"meas tran clip find v(cal_clip) at={sample_time(trimmed[-1], start):g}n",
+        "meas tran clip find v(cal_clip) at=$&t_sample1",
         "let cal_clip = clip gt 0.5 * vsupply",
         'echo "cal_clip = $&cal_clip"',
-        "let residual_mv = offset_mv",
-        'echo "residual_mv = $&residual_mv"',
-        f"meas tran at_strobe find v(out) at={last_strobe:g}n",
-        f"meas tran after_strobe find v(out) at={last_strobe + 10:g}n",
-        f"meas tran ref_strobe find v(vref) at={last_strobe:g}n",
-        "let strobe_mv = (at_strobe - ref_strobe) * 1e3",
-        "let strobe_10ns_mv = (after_strobe - ref_strobe) * 1e3",
+
+        "* settle of out at the last strobe",
+        f"let t_strobe = {rise(0):g}e-9 + done_fall * {PERIOD:g}e-9",
+        "let t_strobe_10ns = t_strobe + 10e-9",
+        "meas tran at_strobe find dcmp at=$&t_strobe",
+        "meas tran after_strobe find dcmp at=$&t_strobe_10ns",
+        "let strobe_mv = at_strobe * 1e3",
+        "let strobe_10ns_mv = after_strobe * 1e3",
         'echo "strobe_mv = $&strobe_mv"',
         'echo "strobe_10ns_mv = $&strobe_10ns_mv"',
     ]
-    deck.saves += [f"v(trim{bit})" for bit in range(7)] + ["v(cal_done)", "v(cmp)", "v(vref)", "v(cal_clip)", "v(vdd)"]
-    print_bias(deck, sample_time(trimmed[-1], start))
+    deck.saves += ([f"v(trim{bit})" for bit in range(7)]
+                   + ["v(cal_done)", "v(cmp)", "v(vref)", "v(vref_src)", "v(cal_clip)", "v(vdd)"])
+    print_bias(deck, sample_time(planned[-1]))
     return deck
 
 
-# Leakage: channel 0 runs four cycles, then the clock stops in track
+# Leakage: channel 0 runs four cycles, then the clock stops in track; then the same with
+# pads 1 to 3 moved to the other end of the range
+LEAK_SETTLE = 2000.0            # ns with the clock stopped before the DC reading
+
+
 def leakage_deck():
     deck = Deck("leakage", "leakage bench")
     release = fall(0) + 20
-    stop_clock = rise(3 + 4) + 20
-    settle = 2000.0
-    channel(deck, rst_release=release, trim_load=1, trim_in=64, clock_stop=stop_clock,
-            pads=["DC {vin}"] * 4)
-    end = stop_clock + settle
-    deck.control.insert(0, f"tran {STEP:g}n {end:g}n")
-    window = (rise(3 + 2), rise(3 + 4))
-    deck.control += [
-        f"meas tran i_sel find i(Vpad0) at={end:g}n",
-    ]
-    for index in range(1, 4):
-        deck.control.append(f"meas tran i_pad{index} avg i(Vpad{index}) from={window[0]:g}n to={window[1]:g}n")
-    deck.control += [
-        "let leak_na = abs(i_sel) * 1e9",
-        "let unselected_na = abs(i_pad1) * 1e9",
-        "if abs(i_pad2) * 1e9 > unselected_na\n  let unselected_na = abs(i_pad2) * 1e9\nend",
-        "if abs(i_pad3) * 1e9 > unselected_na\n  let unselected_na = abs(i_pad3) * 1e9\nend",
-        "if unselected_na > leak_na\n  let leak_na = unselected_na\nend",
-        'echo "leak_na = $&leak_na"',
-        "let selected_na = abs(i_sel) * 1e9",
-        'echo "selected_stopped_na = $&selected_na"',
-        'echo "unselected_na = $&unselected_na"',
-        f"meas tran i_dyn avg i(Vpad0) from={window[0]:g}n to={window[1]:g}n",
-        "let dynamic_na = abs(i_dyn) * 1e9",
-        'echo "dynamic_na = $&dynamic_na"',
-    ]
+    stretches = []
+    for running in (3, 3 + 4 + int(LEAK_SETTLE / PERIOD) + 1):
+        stop = rise(running + 4) + 20
+        stretches.append({"window": (rise(running + 2), rise(running + 4)), "stop": stop, "end": stop + LEAK_SETTLE,
+                          "start": rise(running - 1) + 20})
+    move = stretches[0]["end"] + 10
+    restart = stretches[1]["start"]
+    others = f"PWL(0 {{vin}} {move:g}n {{vin}} {move + 10:g}n {{1.2 - vin}})"
+    channel(deck, rst_release=release, trim_load=1, trim_in=64,
+            clock_stop=[(stretches[0]["stop"], restart), (stretches[1]["stop"], None)],
+            pads=["DC {vin}"] + [others] * 3)
+    end = stretches[1]["end"]
+    deck.control.append(f"tran {STEP:g}n {end:g}n")
     deck.saves += [f"i(Vpad{index})" for index in range(4)]
-    for instance, cell in (("xpad0", "pad_esd"), ("xsw0", "bootswitch"), ("xsw1", "bootswitch")):
-        for device, model in devices(cell):
-            probe = f"@n.xdut.{instance}.{device}.n{model}[ids]"
-            label = f"share_{instance[1:]}_{device[1:]}_na".lower()
-            deck.saves.append(probe)
-            deck.control += [f"meas tran {label} find {probe} at={end:g}n",
-                             f"let {label} = {label} * 1e9",
-                             f'echo "{label} = $&{label}"']
+
+    deck.control.append("let leak_na = 0")
+    for case, prefix in enumerate(["", "split_"]):
+        first, last = stretches[case]["window"]
+        reading = stretches[case]["end"]
+        deck.control += [
+            "* all pads at vin" if not case else "* pad0 at vin, the other pads at the other end of the range",
+            f"meas tran i_sel find i(Vpad0) at={reading:g}n",
+            f"meas tran i_dyn avg i(Vpad0) from={first:g}n to={last:g}n",
+        ]
+        for index in range(1, 4):
+            deck.control.append(f"meas tran i_pad{index} avg i(Vpad{index}) from={first:g}n to={last:g}n")
+        deck.control += [
+            f"let {prefix}selected_na = abs(i_sel) * 1e9",
+            f"let {prefix}unselected_na = abs(i_pad1) * 1e9",
+            f"let {prefix}dynamic_na = abs(i_dyn) * 1e9",
+        ]
+        for index in (2, 3):
+            deck.control.append(f"if abs(i_pad{index}) * 1e9 > {prefix}unselected_na\n"
+                                f"  let {prefix}unselected_na = abs(i_pad{index}) * 1e9\nend")
+        for name in ("selected", "unselected"):
+            deck.control.append(f"if {prefix}{name}_na > leak_na\n  let leak_na = {prefix}{name}_na\nend")
+        deck.control += [f'echo "{prefix}selected_stopped_na = $&{prefix}selected_na"',
+                         f'echo "{prefix}unselected_na = $&{prefix}unselected_na"',
+                         f'echo "{prefix}dynamic_na = $&{prefix}dynamic_na"']
+
+        # Print each pad device's share at the end of the stopped stretch. The bootswitch is
+        # extracted, which renumbers its devices, so its shares come from its block deck.
+        for instance, cell in (("xpad0", "pad_esd"),):
+            for device, model in devices(cell):
+                probe = f"@n.xdut.{instance}.{device}.n{model}[ids]"
+                label = f"{prefix}share_{instance[1:]}_{device[1:]}_na".lower()
+                if probe not in deck.saves:
+                    deck.saves.append(probe)
+                deck.control += [f"meas tran {label} find {probe} at={reading:g}n",
+                                 f"let {label} = {label} * 1e9",
+                                 f'echo "{label} = $&{label}"']
+    deck.control.append('echo "leak_na = $&leak_na"')
     print_bias(deck, end)
     return deck
 
@@ -403,8 +473,10 @@ def startup_deck():
         'echo "op_ibias_ua = $&op_ibias_ua"',
         f"tran 2n {end:g}n uic",
         f"meas tran final find {BIAS_PROBE} at={end:g}n",
-        f"meas tran low_last when {BIAS_PROBE}={{0.95*final}} cross=last",
-        "let startup_us = low_last * 1e6",
+        "* last time the current is 5 % away from its final value, from either side",
+        f"let deviation = abs({BIAS_PROBE} - final) / abs(final)",
+        "meas tran settled when deviation=0.05 cross=last",
+        "let startup_us = settled * 1e6",
         'echo "startup_us = $&startup_us"',
         "let ibias_ua = abs(final) * 1e6",
         'echo "ibias_ua = $&ibias_ua"',
@@ -494,12 +566,48 @@ def channel_deck():
     return deck
 
 
-# Stability: hold loop broken at inn, out set to five levels
+# Stability: hold loop broken at inn with out at five levels, and the track loop at its park level
 OUT_LEVELS = [0.3, 0.45, 0.6, 0.75, 0.9]
+PARK_LEVEL = 0.6
+CIN_HZ = 1e6
+
+
+def loop_gain(suffix, label):
+    """Two AC runs of one broken loop: the amplifier's input capacitance, then the loop gain with it on the return."""
+    inn, ret, out = f"inn{suffix}", f"inn{suffix}_loop", f"out{suffix}"
+    return [
+        f"alter cret{suffix} = 1e-18",
+        "ac dec 40 10k 3G",
+        f"let yin_imag = imag(-i(vinject{suffix}) / v({inn}))",
+        "let yin_at = -1",
+        f"meas ac yin_at find yin_imag at={CIN_HZ:g}",
+        f"let cin = yin_at / (2 * pi * {CIN_HZ:g})",
+        "let cin_ff = cin * 1e15",
+        "set input_ff = $&cin_ff",
+        f"alter cret{suffix} = $&cin",
+        "ac dec 40 10k 3G",
+        f"let gain = -v({ret}) / v({inn})",
+        "let phase = 180 + cph(gain) * 180 / pi",
+        "let gain_db = db(gain)",
+        "let ugb = -1",
+        "let margin = -1000",
+        "meas ac ugb when gain_db=0",
+        "meas ac margin find phase at=ugb",
+        f"let beta = abs(v({ret}) / v({out}))",
+        "meas ac feedback find beta at=1e6",
+        "meas ac dc_gain find gain_db at=1e4",
+        f'echo "{label}: margin $&margin deg, ugb $&ugb Hz, feedback $&feedback, loop gain $&dc_gain dB, input $input_ff fF"',
+        "if margin < $margin_min",
+        "  set margin_min = $&margin",
+        "end",
+        "if ugb < $bandwidth_min",
+        "  set bandwidth_min = $&ugb",
+        "end",
+    ]
 
 
 def stability_deck():
-    deck = Deck("stability", "hold-loop stability bench")
+    deck = Deck("stability", "hold and track loop stability bench")
     deck.add(
         ".include netlist/muxsampler.spice",
         "",
@@ -507,9 +615,9 @@ def stability_deck():
         "Vdd vdd 0 {vdd}",
         "Vref vref 0 0.6",
         "Vcm vcm 0 0.3",
+        "Xbias vbp vbn vdd 0 bias",
         "",
         "* hold configuration, trim at mid-scale",
-        "Xbias vbp vbn vdd 0 bias",
         "Xamp vcm inn out fold_a fold_b vbn vdd 0 amp",
         "Xtrim 0 0 0 0 0 0 vdd vref fold_a fold_b vbn vdd 0 trimdac",
         "Xflip out a vdd 0 vdd 0 bootswitch",
@@ -517,10 +625,11 @@ def stability_deck():
         "Xth a x inn_loop out vcm vref 0 vdd 0 0 vdd 0 vdd vdd 0 th_switches",
         f"Xload out 0 cap_cmim w={LOAD_W}u l={LOAD_W}u",
         "",
-        "* The boost capacitor holds the S_flip gate at out + vdd in hold, which no DC",
-        "* path sets: a 1 GOhm tie gives its charge for the operating point and is open in AC.",
+        "* The boost capacitor holds the S_flip gate at out + vdd in hold, which no DC path sets.",
+        "* A 1 MOhm tie gives its charge for the operating point and is open at the loop's crossover.",
+        "* A 1 GOhm tie let the junction leakage at 85 C pull the gate down to 0.2 V above out.",
         "Vboost boost out {vdd}",
-        "Rboost xflip.top boost 1G",
+        "Rboost xflip.top boost 1meg",
         "",
         "* Break the loop at inn; the level shift sets out at DC",
         "Lbreak inn_loop inn 1G",
@@ -529,34 +638,56 @@ def stability_deck():
         "Cinject inn inject 1",
         "Vinject inject 0 DC 0 AC 1",
         "",
+        "* Load the return with the amplifier's input capacitance, set from the first AC run",
+        "Cret inn_loop 0 1e-18",
+        "",
+        "* track configuration: S_fb and Cls close the loop, S_sum and S_flip are open",
+        "Xamp2 vcm inn2 out2 fold_a2 fold_b2 vbn vdd 0 amp",
+        "Xtrim2 0 0 0 0 0 0 vdd vref fold_a2 fold_b2 vbn vdd 0 trimdac",
+        "Xflip2 out2 a2 0 vdd vdd 0 bootswitch",
+        "Xcs2 a2 x2 sampcap",
+        "Xth2 a2 x2 inn2_loop out2 vcm vref vdd 0 vdd vdd 0 0 vdd vdd 0 th_switches",
+        f"Xload2 out2 0 cap_cmim w={LOAD_W}u l={LOAD_W}u",
+        "Vin2 in2 0 0.6",
+        "Rin2 in2 a2 1k",
+        "",
+        "* Break the track loop at inn2, with out2 at the park level at DC",
+        "Lbreak2 inn2_loop inn2 1G",
+        f"Vshift2 out2 shift2 {PARK_LEVEL - 0.3:g}",
+        "Lshift2 shift2 inn2 1G",
+        "Cinject2 inn2 inject2 1",
+        "Vinject2 inject2 0 DC 0 AC 1",
+        "Cret2 inn2_loop 0 1e-18",
+        "",
         SOLVER,
     )
-    deck.saves = ["v(inn_loop)", "v(out)", "v(inn)", "@n.xbias.xmref.nsg13_lv_pmos[ids]"]
+    deck.saves = ["v(inn_loop)", "v(out)", "v(inn)", "i(vinject)",
+                  "v(inn2_loop)", "v(out2)", "v(inn2)", "i(vinject2)", "@n.xbias.xmref.nsg13_lv_pmos[ids]"]
+
+    # Keep the running minimum in variables: each AC run makes a new plot, and a measure
+    # that fails leaves its sentinel, so any failed level shows as a failed margin.
     deck.control += [
-        "let margin_min = 1000",
-        "let bandwidth_min = 1e12",
+        "set margin_min = 1000",
+        "set bandwidth_min = 1e12",
+        "* track loop with the inactive hold loop's injection grounded",
+        "alter vinject ac = 0",
+    ]
+    deck.control += loop_gain("2", "track loop")
+    deck.control += [
+        'echo "track_margin_deg = $&margin"',
+        "alter vinject ac = 1",
+        "alter vinject2 ac = 0",
+        "* hold loop at each out level",
         "foreach level " + " ".join(f"{level:g}" for level in OUT_LEVELS),
         "  let shift = $level - 0.3",
         "  alter vshift dc = $&shift",
-        "  ac dec 40 10k 3G",
-        "  let gain = -v(inn_loop) / v(inn)",
-        "  let phase = 180 + cph(gain) * 180 / pi",
-        "  let gain_db = db(gain)",
-        "  meas ac ugb when gain_db=0",
-        "  meas ac margin find phase at=ugb",
-        "  let beta = abs(v(inn_loop) / v(out))",
-        "  meas ac feedback find beta at=1e6",
-        "  meas ac dc_gain find gain_db at=1e4",
-        '  echo "level $level: margin $&margin deg, ugb $&ugb Hz, feedback $&feedback, loop gain $&dc_gain dB"',
-        "  if margin < margin_min",
-        "    let margin_min = margin",
-        "  end",
-        "  if ugb < bandwidth_min",
-        "    let bandwidth_min = ugb",
-        "  end",
+    ]
+    deck.control += ["  " + line for line in loop_gain("", "hold loop, out $level V")]
+    deck.control += [
         "end",
-        'echo "phase_margin_deg = $&margin_min"',
-        "let ugb_min_mhz = bandwidth_min / 1e6",
+        "let phase_margin_deg = $margin_min",
+        'echo "phase_margin_deg = $&phase_margin_deg"',
+        "let ugb_min_mhz = $bandwidth_min / 1e6",
         'echo "ugb_min_mhz = $&ugb_min_mhz"',
         "op",
         "let ibias_ua = abs(@n.xbias.xmref.nsg13_lv_pmos[ids]) * 1e6",

@@ -156,7 +156,8 @@ def main(argv=None):
             print(f"{name} = {value:.3f}")
         else:
             level = bin_level(samples, args.points, args.signal_bin)
-            print(f"bin_level_v = {level:.6g}")
+            stem = (args.name or "bin").removesuffix("_dbc").removesuffix("_db")
+            print(f"{stem}_level_v = {level:.6g}")
             if args.reference is not None:
                 if level <= 0.0:
                     raise RecordError("bin level is zero")

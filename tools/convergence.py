@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+"""Solver tolerance study"""
+
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import spectrum  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+STUDY = ROOT / "build" / "study"
+REFERENCE = "3e-5"
+TOLERANCES = ["3e-5", "1e-4", "3e-4"]
+CASES = [("sfdr", "tt"), ("sfdr", "ss_cold"), ("calibration", "tt"), ("calibration", "ss_cold")]
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+class StudyError(Exception):
+    pass
+
+
+def study_config():
+    """The channel's configuration with the sfdr bench alone, so a corner runs once."""
+    text = (ROOT / "signoff" / "muxsampler.toml").read_text()
+    head = text.split("[[bench]]", 1)[0]
+    benches = re.findall(r"\[\[bench\]\]\nname = \"(?:sfdr|calibration)\"\n(?:[^\[\n][^\n]*\n)*", text)
+    if len(benches) != 2:
+        raise StudyError("signoff/muxsampler.toml: sfdr and calibration benches not found")
+    path = STUDY / "study.toml"
+    path.write_text(head + "".join("[[bench]]" + bench.split("[[bench]]", 1)[-1] + "\n" for bench in benches))
+    return path
+
+
+def folder(bench, corner, tolerance):
+    return STUDY / f"{bench}_{corner}_{tolerance}"
+
+
+def run_one(config, bench, corner, tolerance):
+    out = folder(bench, corner, tolerance)
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0",
+               "-D", f"reltol={tolerance}", "--out", str(out)]
+    print("study: " + " ".join(command), flush=True)
+    with open(f"{out}.log", "w") as log:
+        process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    pathlib.Path(f"{out}.time").write_text(f"cpu_s {usage.ru_utime:.2f} {usage.ru_stime:.2f}\n")
+    return bench, corner, tolerance, os.waitstatus_to_exitcode(status)
+
+
+def run(jobs):
+    config = study_config()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(run_one, config, bench, corner, tolerance)
+                   for bench, corner in CASES for tolerance in TOLERANCES]
+        for future in concurrent.futures.as_completed(futures):
+            print("study: finished %s %s %s, exit %d" % future.result(), flush=True)
+
+
+def figures(bench, corner, tolerance):
+    runs = sorted((folder(bench, corner, tolerance) / "spec" / bench).glob(f"{corner}*/"))
+    runs = [path for path in runs if path.name == corner]
+    if not runs:
+        raise StudyError(f"no run of {bench} at {corner} with reltol {tolerance}")
+    values = {}
+    for log in ("run.log", "post.log"):
+        path = runs[0] / log
+        if path.exists():
+            values.update({name: float(value) for name, value in FIGURE.findall(path.read_text())
+                           if re.fullmatch(r"[-+0-9.eE]+", value)})
+    # A run started by hand without a time record has no CPU figure
+    time = pathlib.Path(f"{folder(bench, corner, tolerance)}.time")
+    if time.exists():
+        fields = time.read_text().split()
+        values["cpu_s"] = float(fields[fields.index("cpu_s") + 1]) + float(fields[fields.index("cpu_s") + 2])
+    if bench == "sfdr":
+        values["record"] = np.array(spectrum.read_record(runs[0] / "held.txt")) * 1e-9
+    return values
+
+
+def table():
+    rows = ["| Bench | Corner | reltol | CPU time (s) | Figure | Held samples against 3e-5, mean (uV) | rms (uV) |",
+            "|---|---|---|---:|---|---:|---:|"]
+    for bench, corner in CASES:
+        reference = figures(bench, corner, REFERENCE)
+        for tolerance in TOLERANCES:
+            values = figures(bench, corner, tolerance)
+            if bench == "sfdr":
+                figure = f"SFDR {spectrum.sfdr(values['record'], 64, 31)[0]:.2f} dB"
+                difference = values["record"] - reference["record"]
+            else:
+                figure = f"offset {values['offset_mv']:.3f} mV, raw {values['raw_offset_mv']:.3f} mV"
+                difference = np.array([values[f"trimmed{index}"] - reference[f"trimmed{index}"] for index in (0, 1)])
+            cpu = f"{values['cpu_s']:.0f}" if "cpu_s" in values else "not measured"
+            rows.append(f"| {bench} | {corner} | {tolerance} | {cpu} | {figure} | "
+                        f"{difference.mean() * 1e6:.2f} | {np.sqrt((difference ** 2).mean()) * 1e6:.2f} |")
+    return "\n".join(rows)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="solver tolerance study of the sfdr and calibration benches")
+    parser.add_argument("action", choices=["run", "table"])
+    parser.add_argument("-j", "--jobs", type=int, default=4)
+    args = parser.parse_args(argv)
+    try:
+        if args.action == "run":
+            run(args.jobs)
+        print(table())
+    except (OSError, StudyError, spectrum.RecordError) as error:
+        print(f"convergence: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
