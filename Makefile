@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl benches check-benches logic-test test main signoff ci cost clean
+.PHONY: all rtl benches check-benches logic-test test main signoff ci cost clean convergence
 
 all: rtl benches
 
@@ -29,7 +29,7 @@ check-benches:
 logic-test: build/rtl/control_tb.vvp
 	vvp -n $<
 
-test: rtl
+test: rtl layout
 	$(PYTHON) -m pytest -q tests
 
 # Main job: the whole channel at the typical corner
@@ -37,20 +37,53 @@ main: rtl
 	signoff sim signoff/muxsampler.toml function --corner tt
 
 # Every check of every configuration, as CI runs it
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log || status=1; \
 	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; \
+	times > build/signoff.times; \
+	awk 'NR == 2 { split($$1, user, "m"); split($$2, kernel, "m"); \
+	  printf "== signoff CPU time %.0f s\n", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2] }' build/signoff.times; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-ci: check-benches test signoff
+ci: check-benches test rules signoff
+
+# Draw the layouts in Magic from the kit's device generators
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := sampcap bootswitch amp
+
+.PHONY: layout
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+# Magic returns 0 after a script error, so a GDS that was not written is the failure.
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || { tail -n 20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { tail -n 20 build/layout/$*.log; echo "layout: magic wrote no $@"; exit 1; }
 
 # Block benches at their corners, outside CI
 .PHONY: blocks
 blocks:
 	$(PYTHON) tools/run_blocks.py
+
+# Pictures of the drawn blocks for the datasheet
+.PHONY: pictures
+pictures: layout
+	for cell in $(LAYOUTS); do $${PYTHON_EXE:-/opt/eda/bin/python3} tools/layout_png.py build/gds/$$cell.gds doc/layout_$$cell.png 800 || exit 1; done
+
+# Check LU.b and wide-metal spacing on the drawn blocks
+.PHONY: rules
+rules:
+	@gds="$(wildcard build/gds/*.gds)"; \
+	if [ -z "$$gds" ]; then echo "rules: no GDS in build/gds, run make layout first" >&2; exit 1; fi; \
+	$${PYTHON_EXE:-/opt/eda/bin/python3} tools/layout_rules.py $$gds
+
+# Solver tolerance study of the sfdr and calibration benches, outside CI
+convergence: rtl layout
+	$(PYTHON) tools/convergence.py run
 
 # CPU cost of one full-circuit clock cycle, from a 4-cycle run
 cost: rtl

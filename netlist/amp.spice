@@ -70,14 +70,4 @@ XMO2 out vbo vdd vdd sg13_lv_pmos w=300u l=0.5u ng=150 ; 250 uA at 0.8 uA/um, sa
 XRZ first zero vss rppd w=1u l=5u ; 1.3 kOhm, zero past UGB adds 10 degrees
 XCC zero out cap_cmim w=25.8u l=25.8u ; 1 pF, UGB 60 MHz to 120 MHz in hold, 100 V/us at tt
 
-* wire loads
-Xw1 inn vss cparasitic c=5f
-Xw2 first vss cparasitic c=10f
-Xw3 out vss cparasitic c=20f
-Xw4 fold_a vss cparasitic c=10f
-Xw5 fold_b vss cparasitic c=10f
-Xw6 mirror vss cparasitic c=5f
-Xw7 tail vss cparasitic c=10f
-Xw8 zero vss cparasitic c=5f
-
 .ends amp

@@ -35,10 +35,4 @@ XMxu pgate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; holds Mtg off while off
 XMgc gate vdd casc vss sg13_lv_nmos w=2u l=0.13u ng=1 ; strong against Mgpd, so casc stays up while the gate falls
 XMgpd casc enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; sets the gate fall to match the bottom plate
 XMcu casc enb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; parks casc at vdd while on
-
-* Add wire loads
-Xw1 gate vss cparasitic c=4f
-Xw2 top vss cparasitic c=2f
-Xw3 bottom vss cparasitic c=6f ; includes bottom plate to substrate
-Xw4 vin vss cparasitic c=3f
 .ends bootswitch

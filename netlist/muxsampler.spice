@@ -41,4 +41,13 @@ Xbt5 trim_q5 trim5 vdd vss sg13g2_buf_1
 Xbt6 trim_q6 trim6 vdd vss sg13g2_buf_1
 Xbswap swap_q swap vdd vss sg13g2_buf_1
 Xben strobe_en_q strobe_en vdd vss sg13g2_buf_1
+
+* Add wire loads of the routing between drawn blocks
+Xw_a a vss cparasitic c=10f ; plate a to five switches and S_cal
+Xw_x x vss cparasitic c=3f ; top plate to S_bp and S_sum
+Xw_in0 in0 vss cparasitic c=3f ; pad to switch
+Xw_in1 in1 vss cparasitic c=3f ; pad to switch
+Xw_in2 in2 vss cparasitic c=3f ; pad to switch
+Xw_in3 in3 vss cparasitic c=3f ; pad to switch
+Xw_out out vss cparasitic c=3f ; S_flip input
 .ends muxsampler

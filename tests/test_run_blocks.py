@@ -19,6 +19,9 @@ MODELS = "/kit/ihp-sg13g2/libs.tech/ngspice/models"
     ("ss_cold", "ss", "wcs", "-40", "1.08"),
     ("ff_hot", "ff", "bcs", "85", "1.32"),
     ("tt", "tt", "typ", "27", "1.2"),
+    ("ss_bcs_cold", "ss", "bcs", "-40", "1.08"),
+    ("ff_wcs_hot", "ff", "wcs", "85", "1.32"),
+    ("ff_hot_low", "ff", "bcs", "85", "1.08"),
 ])
 def test_corner_header_sections(corner, mos, passive, temp, vdd):
     lines = run_blocks.header(corner, KIT).splitlines()
@@ -57,3 +60,15 @@ def test_garbled_figure_line_is_refused(garbled):
         run_blocks.parse_figures(output + "\n" + garbled)
     with pytest.raises(run_blocks.BenchError):
         run_blocks.parse_figures("va                  =  3.000000e-01\n")
+
+
+# Run a named crossing on any deck, and keep the default corners
+def test_crossing_corners_are_run_only_when_named():
+    assert run_blocks.DEFAULT_CORNERS == ["tt", "ss_hot", "ss_cold", "ff_cold"]
+    assert run_blocks.deck_corners("deck\n* corners: ff_cold\n") == ["ff_cold"]
+    assert run_blocks.chosen_corners(["ff_cold"], None) == ["ff_cold"]
+    assert run_blocks.chosen_corners(["tt", "ff_cold"], ["ff_cold", "ss_cold"]) == ["ff_cold"]
+    assert run_blocks.chosen_corners(["ff_cold"], ["ss_bcs_hot", "tt"]) == ["ss_bcs_hot"]
+    assert run_blocks.chosen_corners(["tt", "ss_cold"], ["ff_wcs_cold", "ss_cold"]) == ["ss_cold", "ff_wcs_cold"]
+    with pytest.raises(run_blocks.BenchError):
+        run_blocks.chosen_corners(["tt"], ["ss_bsc_hot"])

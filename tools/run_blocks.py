@@ -22,7 +22,15 @@ CORNERS = {
     "ss_cold": ("ss", "wcs", -40, 1.08),
     "ff_cold": ("ff", "bcs", -40, 1.32),
     "ff_hot": ("ff", "bcs", 85, 1.32),
+
+    # Crossings of the specification's ranges, run only when named
+    "ff_hot_low": ("ff", "bcs", 85, 1.08),
+    "ss_bcs_hot": ("ss", "bcs", 85, 1.08),
+    "ss_bcs_cold": ("ss", "bcs", -40, 1.08),
+    "ff_wcs_hot": ("ff", "wcs", 85, 1.32),
+    "ff_wcs_cold": ("ff", "wcs", -40, 1.32),
 }
+CROSSINGS = ["ff_hot_low", "ss_bcs_hot", "ss_bcs_cold", "ff_wcs_hot", "ff_wcs_cold"]
 DEFAULT_CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 MAX_JOBS = 3
 TIMEOUT_S = 3600
@@ -51,7 +59,7 @@ def header(corner, root):
     models = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     cells = root / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     lines = [
-        f"* corner {corner}: {mos}, {vdd:.2f} V, {temp} C",
+        f"* corner {corner}: {mos}, {passive}, {vdd:.2f} V, {temp} C",
         f".lib {models}/cornerMOSlv.lib mos_{mos}",
         f".lib {models}/cornerMOShv.lib mos_{mos}",
         f".lib {models}/cornerRES.lib res_{passive}",
@@ -90,6 +98,17 @@ def deck_corners(text):
                 raise BenchError(f"bad corners line: {line.strip()}")
             return corners
     return list(DEFAULT_CORNERS)
+
+
+def chosen_corners(listed, asked):
+    """The deck's corners that were asked for, and every crossing asked for, listed by the deck or not."""
+    if not asked:
+        return list(listed)
+    unknown = [c for c in asked if c not in CORNERS]
+    if unknown:
+        raise BenchError(f"unknown corner {unknown[0]}")
+    crossings = [c for c in asked if c in CROSSINGS and c not in listed]
+    return [c for c in listed if c in asked] + crossings
 
 
 def run_deck(text, header_text):
@@ -179,7 +198,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the block benches at their corners")
     parser.add_argument("decks", nargs="*", help="deck names (default: every deck in benches/blocks)")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, help="ngspice runs at once, at most 3")
-    parser.add_argument("--corners", nargs="+", help="run only these of each deck's corners")
+    parser.add_argument("--corners", nargs="+",
+                        help="run only these of each deck's corners, and any crossing corner named here")
     parser.add_argument("--build", type=pathlib.Path, default=BUILD, help="work folder")
     args = parser.parse_args(argv)
 
@@ -194,15 +214,15 @@ def main(argv=None):
             raise BenchError("no such deck: " + (", ".join(missing) or str(DECKS)))
         corners_of = {}
         for deck in decks:
-            corners = deck_corners(deck.read_text())
-            if args.corners:
-                corners = [c for c in corners if c in args.corners]
-            corners_of[deck.stem] = corners
+            corners_of[deck.stem] = chosen_corners(deck_corners(deck.read_text()), args.corners)
     except BenchError as error:
         print(f"run_blocks: {error}", file=sys.stderr)
         return 2
 
     jobs = [(deck, corner) for deck in decks for corner in corners_of[deck.stem]]
+    if not jobs:
+        print("run_blocks: none of these decks runs at the corners asked for", file=sys.stderr)
+        return 2
     print(f"run_blocks: {len(jobs)} runs of {len(decks)} decks, {min(args.jobs, MAX_JOBS)} at once", flush=True)
     args.build.mkdir(parents=True, exist_ok=True)
 
