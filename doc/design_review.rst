@@ -98,3 +98,53 @@ Second review
      - major
      - The sfdr bench withholds ``sfdr_db`` while bootswitch, sampcap or amp is simulated from its schematic, and prints ``sfdr_schematic_db`` instead.
      - The sfdr rows stay pending until the core is drawn.
+
+Review of the first landed channel
+----------------------------------
+
+The landed channel (netlists, control logic, benches and their generator) was read against the specification, and the sfdr bench was rerun at ss_cold with three solver tolerances.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The level-shift capacitor carried the previous trial code into the strobed hold, because control changed the code at a rising edge, one track before that hold. About one search in five slipped a step (worked case: residual -1.02 mV before the other terms).
+     - major
+     - Every register of control moves at the falling edge. A trial code is applied at the falling edge where the comparator is read, so one ordinary hold with the new code recharges the level-shift capacitor before the track and the strobed hold. Each bit still takes two cycles.
+     - ``control_tb`` adds k (Vos_new - Vos_old) with k = 0.08 to its comparator model and sweeps the offset as before (3,335 calibrations, no failure). The landed control fails 268 of them under the same model. The model's own sweep does not exist yet, because the model is not built.
+   * - F2
+     - The calibration bench read the trimmed output at fixed cycles, so a calibration that ended late would have printed a trial code's offset.
+     - major
+     - The sample instants, the edge that closes search A and the last strobe are computed from the measured ``cal_done`` edge. The run ends just after the planned samples, so a late ``cal_done`` pushes them past its end and the measures fail.
+     - One recorded run at tt with the settle lengthened to 12 cycles in a copy of control.sv (``signoff sim signoff/muxsampler.toml calibration --corner tt --samples 0`` in build/f2/project) failed with "the measure t_done, trimmed0, trimmed1, a_trial, a_high and 4 more found nothing" and printed no offset. It is not a CI fault, because a fault reruns all 24 calibrations.
+   * - F3
+     - SFDR of 63.5 dB at ss_cold on the schematic, all second harmonic.
+     - major
+     - The harmonic was traced to S_bp, whose Vds-dependent resistance turned the track current into a square of the input slope on plate x. S_bp is four times wider. See "Second harmonic from the bottom-plate switch at ss_cold" in the design failure notes.
+     - sfdr bench at every corner: 79.9 dB at ss_cold, 84.1 dB at ss_hot, 88.4 dB at ff_cold and 86.5 dB at ff and 85 C with the bootswitch and sampcap extracted and the amplifier from its schematic (reltol 1e-4). The sfdr rows stay pending until the amplifier is drawn.
+   * - F4
+     - The crosstalk row had no figure, because meas keeps seven digits.
+     - major
+     - Every held sample of the sfdr, psrr and crosstalk benches is measured as ``v(out) - v(vref_src)`` inside ngspice and written in nV. The crosstalk bench cancels its tone after the record and takes a floor record with the aggressor at DC in the same run (``floor_dbc``).
+     - crosstalk bench at every corner.
+   * - F5
+     - The leakage bench put every pad at the same voltage, so the off mux switches never saw a voltage across them.
+     - minor
+     - A second stretch of the same run moves pads 1 to 3 to the other end of the range while pad0 stays at vin (``split_`` figures), and ``leak_na`` is the worst of both.
+     - leakage bench at 85 C at every corner, vin of 0.3 V and 0.9 V.
+   * - F6
+     - The stability bench left out the amplifier's input capacitance on the return, never analysed the track loop, and a failed meas at one out level kept an old value. The start-up meas caught only an approach from below.
+     - minor
+     - The return carries the amplifier's input capacitance, measured at 1 MHz in a first AC run at each level. The track loop through Cls and S_fb is analysed at the park level. Each measure starts from a sentinel that fails the row. The start-up time is the last time the bias current is 5 % away from its final value, from either side.
+     - stability and startup benches at every corner, and the project's row ``stability_fast_hot_low`` (fast process, 85 C, 1.08 V), which the crossings added.
+   * - F7
+     - The landing CI took about 5.5 hours of CPU, which a 2-core machine can't finish within 120 minutes.
+     - major
+     - reltol 3e-4 from the study in doc/convergence.md, constant logic inputs from DC sources into the d_cosim bridge, and ``make signoff`` prints the CPU time of its runs.
+     - The study's table in doc/convergence.md and the CPU time that CI prints.

@@ -2,7 +2,7 @@
 
 The block benches simulate one analog block, or the few blocks that a figure needs, at the corners of the specification. Each deck in `benches/blocks/` includes the schematic netlists from `netlist/`, with their estimated wire loads, and drives them through real source impedances and standard-cell buffers. The decks back the block budgets of the design and the findings of the design review. They are not part of CI and decide no row of the specification, which only `signoff run` does.
 
-Every figure on this page comes from the schematic and was produced by `make blocks`.
+Every figure on this page comes from the schematic. The results were produced by `make blocks`, and the figures at the crossings by the commands in their section.
 
 ## Running the benches
 
@@ -199,3 +199,175 @@ These figures miss their budget in the runs above:
 - The peak kick of the comparator with swapped inputs is 0.104 mV at ff_cold against 0.1 mV, measured on a floating node. The net kick is 23 uV.
 
 The block benches leave these checks to the channel benches or do not make them: mismatch, the rail clamp on a supply ramp and a discharge, the on-resistance and capacitance of S_bp, S_sum and the level shift in th_switches, the start-up of the bias and the stability of the hold loop. Only `bootswitch_off` and `pad_esd` run at ff_hot.
+
+## Crossings of the ranges
+
+The locked corners pair slow devices with worst-case passives and 1.08 V, and fast devices with best-case passives, 1.32 V and -40 C. Before the corners are closed, the shortest bench of each block is run once at the crossings that the specification's ranges also allow:
+
+| Crossing | Corner | MOS and diodes | Resistors, capacitors, HBT | Temperature | Supply |
+|---|---|---|---|---|---|
+| slow and cold | ss_cold | ss | wcs | -40 C | 1.08 V |
+| fast and hot at low supply | ff_hot_low | ff | bcs | 85 C | 1.08 V |
+| slow devices with best-case passives | ss_bcs_hot, ss_bcs_cold | ss | bcs | 85 C, -40 C | 1.08 V |
+| fast devices with worst-case passives | ff_wcs_hot, ff_wcs_cold | ff | wcs | 85 C, -40 C | 1.32 V |
+
+Slow and cold is the locked corner ss_cold itself. The other corners are named entries in `CORNERS` of `tools/run_blocks.py`. A crossing corner runs only when you name it with `--corners`, and then on every deck you give, whether its corners line lists it or not. An unknown corner name stops the runner. In `signoff sim`, fast and hot at low supply is ff_cold with `--at temp=85 --at vdd=1.08`. Give `--at` once for each name, because a comma in its value makes a sweep of that name. `signoff sim` sets only the supply and temperature, so the passive crossings are run by `tools/run_blocks.py`.
+
+At the passive crossings the supply follows the process as in the locked corners. Low supply is worst for the speed and headroom budgets that bind on slow devices, and high supply for the stress, leakage and non-overlap budgets that bind on fast ones. The temperature is the end that is worst for the budget of the block:
+
+| Block | Bench | Slow, bcs | Fast, wcs | Reason |
+|---|---|---|---|---|
+| pad_esd | pad_esd | 85 C | 85 C | leakage and pad capacitance are largest hot |
+| bootswitch | bootswitch_ron, bootswitch_off, bootswitch_stress | 85 C | 85 C and -40 C | Ron is highest where mobility is lowest, leakage is highest hot, and the boosted gate rises most cold |
+| sampcap, th_switches | track_hold | -40 C | 85 C | S_cal and the hold step settle slowest at ss_cold, and fast devices are slowest hot |
+| amp | stability, track_hold | -40 C | 85 C | as for track_hold |
+| bias | startup | -40 C | -40 C | the reference current, and with it the start-up drive, is lowest cold |
+| trimdac | trimdac_codes | -40 C | -40 C | the step is furthest above 0.3 mV at ss_cold, and the span is smallest at ff_cold |
+| comparator | comparator | 85 C | -40 C | the preamplifier gain is lowest at ss_hot, and the kick is largest at ff_cold |
+| clkgen | clkgen | -40 C | -40 C | the non-overlap gaps are smallest cold |
+
+Where a channel bench covers the block, it was run through `signoff sim` at ss_cold and ff_hot_low: stability for amp, startup for bias, and channel for clkgen and the mux switches. The block decks were run at the same two corners as well, so each table below has a figure at every crossing. The three bootswitch decks take seconds each, so the one whose budget binds was run at each crossing: `bootswitch_ron` on slow devices, `bootswitch_off` hot and `bootswitch_stress` at ff_wcs_cold.
+
+The stability and startup benches need the leaf netlists, which `signoff sim` supplies. For the passive crossings, a copy of each deck with the leaf netlists included below its title line was written to `build/crossings/decks/` and run by `tools/run_blocks.py`. At ss_cold the copies give 63.57 deg and 0.952 us, and `signoff sim` gives 63.568 deg and 0.952 us.
+
+Every run is a nominal one on the schematic netlists of commit 3e1198f, with their wire loads, and the channel benches check the track loop as well as the hold loop. These commands made the figures, at most two ngspice runs at once:
+
+```
+signoff sim signoff/muxsampler.toml stability startup channel --corner ss_cold -j 1 --out build/crossings/ss_cold
+signoff sim signoff/muxsampler.toml stability startup channel --corner ff_cold --at temp=85 --at vdd=1.08 -j 1 --out build/crossings/ff_hot_low
+python3 tools/run_blocks.py pad_esd trimdac_codes comparator track_hold --corners ss_cold --jobs 1 --build build/blocks/ss_cold
+python3 tools/run_blocks.py bootswitch_ron clkgen ../stability ../startup --corners ss_cold --jobs 2 --build build/blocks/ss_cold_b
+mkdir -p build/crossings/decks
+for b in stability startup; do { head -1 benches/$b.sp; for c in pad_esd bootswitch sampcap th_switches amp bias trimdac comparator clkgen; do echo ".include netlist/$c.spice"; done; tail -n +2 benches/$b.sp; } > build/crossings/decks/$b.sp; done
+python3 tools/run_blocks.py ../../build/crossings/decks/stability ../../build/crossings/decks/startup --corners ss_cold --jobs 1 --build build/blocks/ss_cold_check
+python3 tools/run_blocks.py pad_esd bootswitch_off trimdac_codes comparator track_hold clkgen --corners ff_hot_low --jobs 1 --build build/blocks/ff_hot_low
+python3 tools/run_blocks.py pad_esd bootswitch_off bootswitch_ron comparator --corners ss_bcs_hot --jobs 2 --build build/blocks/ss_bcs_hot
+python3 tools/run_blocks.py track_hold trimdac_codes clkgen ../../build/crossings/decks/stability ../../build/crossings/decks/startup --corners ss_bcs_cold --jobs 2 --build build/blocks/ss_bcs_cold
+python3 tools/run_blocks.py pad_esd bootswitch_off track_hold ../../build/crossings/decks/stability --corners ff_wcs_hot --jobs 2 --build build/blocks/ff_wcs_hot
+python3 tools/run_blocks.py trimdac_codes comparator clkgen bootswitch_stress ../../build/crossings/decks/startup --corners ff_wcs_cold --jobs 2 --build build/blocks/ff_wcs_cold
+```
+
+In the fourth command `../stability` and `../startup` failed on the missing leaf cells, which led to the copies. Its `bootswitch_ron` and `clkgen` runs passed. Every other run passed.
+
+The budgets are those of the design, as in the results above. A blank cell is a crossing at which the deck was not run.
+
+### pad_esd at the crossings
+
+| Figure | Meaning | Deck | ss_cold | ff_hot_low | ss_bcs_hot | ff_wcs_hot | Budget |
+|---|---|---|---:|---:|---:|---:|---|
+| `cpad_max_ff` | largest pad capacitance, 0.3 V to 0.9 V (fF) | pad_esd | 98.6 | 93.8 | 95.9 | 97.1 | under 400 |
+| `dcdv_ff_per_v` | dC/dV, 0.3 V to 0.9 V (fF/V) | pad_esd | -1.40 | -1.54 | -0.687 | -2.71 | within +/-30 |
+| `ileak_0v3_na` | pad leakage at 0.3 V (nA) | pad_esd | 7.6e-07 | 0.583 | 0.0719 | 0.599 | under 3 |
+| `ileak_0v9_na` | pad leakage at 0.9 V (nA) | pad_esd | 3.5e-06 | 0.507 | 0.0592 | 0.534 | under 3 |
+| `iclamp_vdd_na` | rail clamp current from vdd (nA) | pad_esd | 2.1e-06 | 2.97 | 0.130 | 3.28 |  |
+| `rseries_ohm` | series resistor (Ohm) | pad_esd | 216 | 182 | 182 | 218 | about 200 |
+
+### bootswitch at the crossings
+
+| Figure | Meaning | Deck | ss_cold | ff_hot_low | ss_bcs_hot | ff_wcs_hot | ff_wcs_cold | Budget |
+|---|---|---|---:|---:|---:|---:|---:|---|
+| `ron_max_ohm` | largest Ron, 0.3 V to 0.9 V (Ohm) | bootswitch_ron | 80.7 |  | 87.3 |  |  | under 100 |
+| `dron_ohm` | Ron change, 0.3 V to 0.9 V (Ohm) | bootswitch_ron | 23.6 |  | 22.5 |  |  | under 40 |
+| `vgs_min_v` | smallest boosted Vgs (V) | bootswitch_ron | 0.956 |  | 0.935 |  |  |  |
+| `cin_off_ff` | off capacitance at vin (fF) | bootswitch_off |  | 17.8 | 18.2 | 18.4 |  |  |
+| `cout_off_ff` | off capacitance at vout (fF) | bootswitch_off |  | 12.1 | 12.3 | 12.1 |  | under 15 |
+| `ileak_max_na` | largest leakage from vin (nA) | bootswitch_off |  | 1.06 | 0.0228 | 1.06 |  | under 3 |
+| `vgate_max_0v9_v` | largest gate to source or drain, vin 0.9 V (V) | bootswitch_stress |  |  |  |  | 1.34 | 1.32 |
+| `vds_max_0v9_v` | largest drain to source, vin 0.9 V (V) | bootswitch_stress |  |  |  |  | 1.35 | 1.32 |
+| `vgb_max_0v9_v` | largest gate to bulk, vin 0.9 V (V) | bootswitch_stress |  |  |  |  | 2.06 | 1.32 |
+| `vgb_max_1v32_v` | largest gate to bulk, vin 1.32 V (V) | bootswitch_stress |  |  |  |  | 2.47 |  |
+| `vds_max_1v32_v` | largest drain to source, vin 1.32 V (V) | bootswitch_stress |  |  |  |  | 1.72 |  |
+
+### sampcap and th_switches at the crossings
+
+| Figure | Meaning | Deck | ss_cold | ff_hot_low | ss_bcs_cold | ff_wcs_hot | Budget |
+|---|---|---|---:|---:|---:|---:|---|
+| `cal_start_v` | plate a when S_cal closes (V) | track_hold | 0.784 | 0.578 | 0.765 | 0.519 |  |
+| `cal_settle_ns` | S_cal settling to 50 uV (ns) | track_hold | 28.0 | 8.75 | 23.1 | 5.75 | within the track, about 46 |
+| `cal_error_uv` | plate a minus vref at 147.4 ns (uV) | track_hold | 0.219 | 0.0180 | 0.00558 | 0.126 | under 50 |
+
+### amp at the crossings
+
+| Figure | Meaning | Deck | ss_cold | ff_hot_low | ss_bcs_cold | ff_wcs_hot | Budget |
+|---|---|---|---:|---:|---:|---:|---|
+| `phase_margin_deg` | smallest phase margin, hold and track loops (deg) | stability | 63.6 | 10.4 | 58.5 | 60.4 | 60 (row: 55) |
+| `track_margin_deg` | phase margin of the track loop (deg) | stability | 69.7 | 69.7 | 66.1 | 75.9 |  |
+| `ugb_min_mhz` | smallest unity-gain frequency (MHz) | stability | 36.8 | 14.7 | 47.5 | 47.4 |  |
+| `settle_step_ns` | hold step 0.3 V to 0.9 V, settling to 60 uV (ns) | track_hold | 37.2 | 22.7 | 28.8 | 22.1 | under 40 |
+| `error40_step_uv` | same step, error 40 ns into hold (uV) | track_hold | 23.6 | 13.6 | 27.5 | 27.7 | under 60 |
+| `settle_0v9_ns` | hold from vref park to 0.9 V, settling to 60 uV (ns) | track_hold | 28.3 | 17.7 | 19.5 | 18.6 |  |
+| `settle_0v3_ns` | hold from vref park to 0.3 V, settling to 60 uV (ns) | track_hold | 26.0 | 16.2 | 18.4 | 20.7 |  |
+| `held_error_0v9_mv` | held output minus 0.9 V, trim 64 (mV) | track_hold | 0.407 | -0.828 | 0.678 | -2.12 |  |
+| `held_error_0v3_mv` | held output minus 0.3 V, trim 64 (mV) | track_hold | 0.521 | -0.454 | 0.806 | -1.82 |  |
+
+### bias at the crossings
+
+| Figure | Meaning | Deck | ss_cold | ff_hot_low | ss_bcs_cold | ff_wcs_cold | Budget |
+|---|---|---|---:|---:|---:|---:|---|
+| `startup_us` | start-up from the supply ramp to within 5% (us) | startup | 0.952 | 0.918 | 0.953 | 0.935 | under 2 (row: 5) |
+| `ibias_ua` | bias reference current (uA) | startup | 6.08 | 13.1 | 7.75 | 9.10 |  |
+| `op_ibias_ua` | bias current at the operating point (uA) | startup | 1.4e-09 | 13.1 | 1.2e-08 | 9.10 |  |
+
+### trimdac at the crossings
+
+| Figure | Meaning | Deck | ss_cold | ff_hot_low | ss_bcs_cold | ff_wcs_cold | Budget |
+|---|---|---|---:|---:|---:|---:|---|
+| `down_mv` | offset change from code 64 to 0 (mV) | trimdac_codes | 23.0 | 21.1 | 24.3 | 17.2 | 15 or more |
+| `up_mv` | offset change from code 64 to 127 (mV) | trimdac_codes | 22.8 | 20.8 | 24.0 | 16.9 | 15 or more |
+| `step_mean_mv` | mean step (mV) | trimdac_codes | 0.361 | 0.330 | 0.380 | 0.268 | 0.3 |
+| `dnl_max_lsb` | largest DNL (steps) | trimdac_codes | 0.0552 | 0.0407 | 0.0616 | 0.0346 |  |
+| `monotonic` | 1 when every step is positive | trimdac_codes | 1 | 1 | 1 | 1 | 1 |
+| `offset_code64_mv` | amplifier offset at code 64 (mV) | trimdac_codes | -0.494 | -1.93 | -0.417 | -1.77 |  |
+| `ibias_ua` | bias reference current (uA) | trimdac_codes | 6.08 | 13.1 | 7.75 | 9.10 |  |
+
+### comparator at the crossings
+
+| Figure | Meaning | Deck | ss_cold | ff_hot_low | ss_bcs_hot | ff_wcs_cold | Budget |
+|---|---|---|---:|---:|---:|---:|---|
+| `wrong_decisions` | wrong decisions of five at 1 mV | comparator | 0 | 0 | 0 | 0 | 0 |
+| `delay_max_ns` | largest strobe to cmp delay (ns) | comparator | 1.07 | 0.794 | 1.11 | 0.441 | under 20 |
+| `preamp_gain` | preamplifier gain | comparator | 5.71 | 4.91 | 4.86 | 8.52 |  |
+| `settle_error_uv` | preamplifier settling error at 50 ns, input-referred (uV) | comparator | 1.85 | 0.145 | 0.0533 | 2.57 |  |
+| `i_enabled_ua` | supply current, enabled and strobed (uA) | comparator | 27.8 | 60.2 | 50.0 | 44.6 |  |
+| `kick_peak_mv` | peak kick on a floating 2 pF (mV) | comparator | 0.0138 | 0.249 | 0.0495 | 0.0709 | under 0.1 |
+| `kick_net_uv` | net kick per strobe (uV) | comparator | 4.76 | 12.9 | 11.1 | 18.7 | under 100 |
+| `kick_peak_swapped_mv` | peak kick, inputs swapped (mV) | comparator | 0.0137 | 0.251 | 0.0504 | 0.0742 | under 0.1 |
+| `kick_net_swapped_uv` | net kick, inputs swapped (uV) | comparator | 4.26 | 11.9 | 10.2 | 18.1 | under 100 |
+
+### clkgen at the crossings
+
+| Figure | Meaning | Deck | ss_cold | ff_hot_low | ss_bcs_cold | ff_wcs_cold | Budget |
+|---|---|---|---:|---:|---:|---:|---|
+| `break_ns` | old channel's gate off to the new one's on (ns) | channel | 51.6 | 51.2 |  |  | 0.5 or more |
+| `gap_bp_trk_ns` | early phase off to trk off (ns) | clkgen | 1.26 | 1.02 | 1.26 | 0.631 | 0.5 or more |
+| `gap_trk_hold_ns` | trk off to hold on (ns) | clkgen | 1.64 | 1.19 | 1.60 | 0.765 | 0.5 or more |
+| `gap_en_hold_ns` | channel gate off to hold on (ns) | clkgen | 1.46 | 1.08 | 1.44 | 0.687 | 0.5 or more |
+| `gap_hold_bp_ns` | hold off to early phase on (ns) | clkgen | 1.49 | 1.11 | 1.46 | 0.701 | 0.5 or more |
+| `gap_hold_trk_ns` | hold off to trk on (ns) | clkgen | 2.68 | 2.11 | 2.65 | 1.32 | 0.5 or more |
+| `gap_hold_en_ns` | hold off to channel gate on (ns) | clkgen | 2.94 | 2.27 | 2.89 | 1.43 | 0.5 or more |
+| `delay_clk_hold_ns` | falling clk to hold on (ns) | clkgen | 3.56 | 2.64 | 3.53 | 1.68 |  |
+| `en0_en1_overlap_v` | lower of en0 and en1, at its peak (V) | clkgen | 1.3e-04 | 1.8e-04 | 1.4e-04 | 2.1e-04 | 0 |
+| `trk_skipped_v` | trk in a skipped track, with strobe (V) | clkgen | 1.7e-09 | 4.7e-06 | 1.7e-09 | 6.1e-08 | 0 |
+| `strobe_idle_v` | strobe while strobe_en is low (V) | clkgen | 8.6e-04 | 0.00114 | 8.7e-04 | 0.00140 | 0 |
+| `en1_after_v` | en1 after release (V) | clkgen | 1.08 | 1.08 | 1.08 | 1.32 | vdd |
+| `i_avg_ua` | supply current at 10 MHz (uA) | clkgen | 8.77 | 9.08 | 8.11 | 11.5 |  |
+
+The bias reference current at each crossing is in the `ibias_ua` row of the bias table, and `track_hold` and `trimdac_codes` print the same value. The channel change (`break_ns`) was run only where `signoff sim` reaches.
+
+### Budgets missed at the crossings
+
+These figures miss their budget at a crossing:
+
+- The hold loop has 10.4 deg of phase margin at ff_hot_low, against 55 deg in the stability row and 60 deg in the design (out at 0.9 V, 32.1 deg at 0.75 V and 58.2 deg at 0.6 V). The likely cause is the bench. It charges the boost capacitor of S_flip through a 1 GOhm tie to out plus vdd, and at ff and 85 C the switch leaks about 0.9 nA from that capacitor. At the operating point the boosted gate then sits only 0.20 V above out at 0.9 V (0.34 V at 0.75 V), so S_flip is nearly off in the loop that is analysed. In the circuit the capacitor is recharged in every track and loses about 0.1 mV to that leakage in a 49 ns hold. A copy of the deck with a 1 MOhm tie gives 60.0 deg at ff_hot_low and 67.8 deg at ff_wcs_hot, where the 1 GOhm tie gives 60.4 deg. The stability bench needs a tie that holds the boost at the leaky corners before its figure at fast and hot can be read.
+- The hold loop has 58.5 deg at ss_bcs_cold, against 60 deg in the design. The stability row of 55 deg is met. The best-case passives make the Miller capacitor and the nulling resistor smaller and raise the bias current from 6.08 uA to 7.75 uA, so the unity-gain frequency of the hold loop rises from 59 MHz at ss_cold to 80 MHz, nearer the output pole.
+- The peak kick of the comparator is 0.249 mV at ff_hot_low (0.251 mV with swapped inputs) against 0.1 mV, measured on a floating node. The net kick is 13 uV. The kick is -0.25 mV at the rising strobe edge and +0.20 mV at the falling one, and decays within about 20 ns. The likely cause is the cascodes of the preamplifier, whose gates are on vdd. At 1.08 V and 85 C their sources sit at 0.54 V and the tail at 0.38 V, so the input pair has 0.16 V across it (0.49 V at ff_cold). At the strobe the cascode source then moves 14 mV for a 40 mV step at the preamplifier output, against 6 mV for 71 mV at ff_cold, and the step reaches inp through the input devices.
+- At ss_cold and ss_bcs_cold the operating point of the startup bench is the zero-current state of the bias (`op_ibias_ua` of 1.4e-09 uA and 1.2e-08 uA), so the operating point of the bias is not unique at slow corners. The supply ramp starts the bias within 0.953 us at every crossing.
+- The trim step is 0.268 mV at ff_wcs_cold and 0.380 mV at ss_bcs_cold against 0.3 mV. The span stays above 15 mV each way, by 1.9 mV at ff_wcs_cold.
+- The off capacitance at vin of the bootstrapped switch is 17.8 fF to 18.4 fF against 15 fF, as at the locked corners.
+- At ff_wcs_cold with a 0.9 V input, gate to bulk reaches 2.06 V, gate to source or drain 1.34 V and drain to source 1.35 V, against 1.32 V. The worst-case boost capacitor lifts the gate 0.03 V higher than at ff_cold.
+
+The margins at ff_hot_low and ff_wcs_hot in the first item come from copies of the stability deck in `build/crossings/diag/`, with the tie changed and the netlists of commit 3e1198f. The comparator node voltages come from a copy of the comparator deck there that saves the preamplifier nodes, run at ff_hot_low and ff_cold.
+
+### Checks left out at the crossings
+
+These were not run at the crossings: the passive crossings at the other temperature, every mismatch sample, `pad_hd2`, `bootswitch_off` at ss_cold (its deck does not list ss_cold), `bootswitch_ron` on fast devices, `bootswitch_stress` outside ff_wcs_cold, the channel change at the passive crossings, and the channel benches that simulate the whole channel (function, calibration, sfdr, psrr, crosstalk, leakage, power and trimrange).

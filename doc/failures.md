@@ -29,3 +29,11 @@ ngspice lowers trtol from 7 to 1 for the whole circuit as soon as an XSPICE devi
 ## Crosstalk rounded to nothing at tt
 
 In the whole sign-off run the crosstalk bench at tt gave no figure: the spectrum tool refused a bin level of exactly zero. ngspice's echo printed each held sample with six digits, so 1 uV was the finest step in volts, and the bin 7 levels of -118 dBc to -131 dBc at the other corners were that rounding, not crosstalk. A record in uV about 0.6 V still showed 64 equal samples at tt. Every held record is now written in nV about 0.6 V, and the spectrum tool scales it back with `--scale 1e-9`. That did not fix it: a crosstalk run at tt still gave 64 equal samples, because meas itself keeps seven digits, 0.1 uV at 0.6 V. The crosstalk row stays pending until the samples are taken at a finer resolution, for example as differences from vref inside the measure.
+
+## Second analysis in a deck with the logic in d_cosim
+
+The first leakage bench with two pad cases ran the second case as a second transient after `alterparam` and `reset`. The logic did not run in it: Icarus reported that the simulation "has already run and can not be reused", and the co-simulation instance came back with no inputs and no outputs, so the second case would have measured a channel with its control outputs stuck. The cause is that a d_cosim instance runs Icarus once and can't start it again from time zero. The fix is one transient with the cases in sequence. The leakage bench stops the clock, reads the first case, then moves pads 1 to 3 to the other end of the range and restarts the clock for the second. The crosstalk bench cancels the aggressor tone at a zero crossing with a second source in series and takes its floor record in the same run.
+
+## Second harmonic from the bottom-plate switch at ss_cold
+
+The sfdr bench gave 63.4 dB at ss_cold on the schematic (reltol 1e-4), 68.5 dB at ss_hot and 81.8 dB at tt, all of it the second harmonic, in phase with the square of the input. A copy of the sfdr deck that also wrote plate a, plate x and the early phase (build/diag, `signoff sim` at ss_cold) showed where it is made. The pad node and plate a at the sampling instant held the second harmonic at -78 dBc and -79 dBc, the held output 3 ns and 10 ns before the next track agreed within 1.5 dB, so the hold settled. The charge on plate x at the instant S_bp opened carried -64 dBc, because x stood up to 19 mV away from vcm while the track current (1 pF times the input slope) flowed through S_bp. A 3 um wide S_bp is about 1 kOhm at ss_cold, and its resistance rises with its drain-source voltage in one direction and falls in the other, which turns the current into a square of the input slope. That also explains why the harmonic falls as fin squared and is worst where the threshold is highest. The fix is S_bp four times wider (12 um in eight fingers, about 250 Ohm at ss_cold). The first run with it gave 82.1 dB at ss_cold (schematic, reltol 1e-4). With the bootswitch and sampcap extracted it gave 79.9 dB at ss_cold, 84.1 dB at ss_hot, 88.4 dB at ff_cold and 86.5 dB at ff and 85 C (`signoff sim signoff/muxsampler.toml sfdr --corner ss_cold` and `--corner ff_cold`, reltol 1e-4, amplifier from its schematic). The wider switch injects more charge onto x when it opens, which only moves the offset that the calibration removes.
