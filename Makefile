@@ -37,7 +37,7 @@ main: rtl
 	signoff sim signoff/muxsampler.toml function --corner tt
 
 # Every check of every configuration, as CI runs it
-signoff: rtl layout
+signoff: rtl layout extracted
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log || status=1; \
@@ -68,6 +68,14 @@ build/gds/%.gds: layout/%.tcl
 .PHONY: blocks
 blocks:
 	$(PYTHON) tools/run_blocks.py
+
+# Extract the amplifier and merge its fingers for the channel benches
+.PHONY: extracted
+extracted: build/extracted/amp.merged.spice
+
+build/extracted/amp.merged.spice: build/gds/amp.gds
+	signoff extract signoff/amp.toml amp
+	$(PYTHON) tools/merge_fingers.py build/extracted/amp.spice $@
 
 # Pictures of the drawn blocks for the datasheet
 .PHONY: pictures

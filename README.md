@@ -38,36 +38,35 @@ The figures come from the CI run of commit fab94f9 (`.ci/run` on a clean clone, 
 
 ## Commands
 
-The project needs these tools on PATH: `signoff` (the sign-off command, installed on the machine), ngspice 45 with its d_cosim code model and Icarus support (`ivlng`), Icarus Verilog, and Python 3 with NumPy and pytest. The kit is ihp-sg13g2 under `$PDK_ROOT`. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
+The project needs these tools on PATH: `signoff` (the sign-off command, installed on the machine), ngspice 45 with its d_cosim code model and Icarus support (`ivlng`), Icarus Verilog, Magic, and Python 3 with NumPy, pytest and the klayout module (`$PYTHON_EXE` names a Python that has it). The kit is ihp-sg13g2 under `$PDK_ROOT`. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make main` | Runs the whole channel at the typical corner: calibration in d_cosim, then two held samples of each channel, and prints the figures. |
-| `make ci` | Runs what CI runs: the bench check, the pytest tests and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. |
+| `make ci` | Runs what CI runs: the bench check, the pytest tests, the layout rule check and `signoff run` on every configuration in `signoff/`, then prints the CPU time of the sign-off runs and `signoff/pending`. |
+| `make layout` | Draws sampcap, bootswitch and amp in Magic into build/gds. |
+| `make rules` | Checks LU.b and the wide-metal spacing rules on the drawn blocks with tools/layout_rules.py. |
+| `make extracted` | Extracts the amplifier with `signoff extract` and merges its fingers into build/extracted/amp.merged.spice, which the channel benches simulate. |
 
-`.ci/run` installs what CI needs and calls `make ci`. Other targets are `make logic-test` (the control testbench in Icarus), `make benches` (regenerates the decks), `make blocks` (the block decks of doc/blocks.md, outside CI) and `make cost` (the CPU time of one clock cycle).
+`.ci/run` installs what CI needs and calls `make ci`. Other targets are `make logic-test` (the control testbench in Icarus), `make benches` (regenerates the decks), `make blocks` (the block decks of doc/blocks.md, outside CI), `make convergence` (the solver tolerance study of doc/convergence.md, outside CI), `make pictures` (the layout pictures in doc/) and `make cost` (the CPU time of one clock cycle).
 
 ## Simulation cost
 
-`make cost` runs the whole channel for 4 clock cycles after its power-up and subtracts a run that stops at the first clock edge. It measured, on this project's 8-core machine while a CI run used the other cores:
+Every channel bench runs at reltol 3e-4, chosen by the study in doc/convergence.md. The channel simulates the amplifier's extraction with its fingers merged, one device for each group of parallel fingers. Magic's extraction has one device a finger (420 in the amplifier against 45 in its schematic), which made a clock cycle about 2.5 times as expensive. The merged netlist keeps every extracted capacitance. At tt its hold loop has 63.8 degrees of phase margin and 22 fF on inn, against 61.7 degrees and 26 fF with one device a finger (`signoff sim signoff/muxsampler.toml stability --corner tt`). signoff/amp.toml signs the amplifier off on Magic's own extraction.
 
-| Corner | CPU time a clock cycle | CPU time of the power-up |
-|---|---|---|
-| tt | 8.8 s | 6.6 s |
-| ss_cold | 10.2 s | 27.5 s |
-
-A whole sign-off run simulates about 2,150 clock cycles of the full channel (24 calibrations with mismatch, 13 spectral runs of 70 to 75 cycles and the rest), so it needs about 5 to 6 hours of CPU. The last whole CI run (commit fab94f9) took about 48 minutes of wall time on 8 cores, against the 30-minute aim. On a 2-core machine it would pass the 120-minute limit.
+CPU_PLACEHOLDER
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | netlist/ | one hand-written subcircuit a file for each block, and muxsampler.spice, which connects them |
+| layout/ | Magic Tcl scripts of the drawn blocks (sampcap, bootswitch, amp) |
 | rtl/ | control.sv, its d_cosim wrapper and its Icarus testbench |
-| benches/ | ngspice decks written by tools/gen_benches.py |
-| tools/ | the bench generator, the spectrum measurement and the cycle-cost run |
-| tests/ | pytest tests, with their inputs in tests/cases/ |
-| signoff/ | the configuration, the copy of the specification's limits, and the pending list |
-| doc/ | datasheet, design review table and design failure notes |
+| benches/ | ngspice decks written by tools/gen_benches.py, and block decks in benches/blocks |
+| tools/ | the bench generator, the spectrum measurement, the layout rule check, the finger merge, the convergence study and the cycle-cost run |
+| tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| signoff/ | the channel's configuration, one configuration for each drawn block, the copy of the specification's limits, and the pending list |
+| doc/ | datasheet, design review table, design failure notes, block figures, convergence study and layout pictures |
 
-Nothing is drawn yet, and the real-number model, the logic flow and the planted faults are not built. `signoff/pending` lists each of them and every row not met.
+The real-number model, the logic bench and the logic flow are not built yet. `signoff/pending` lists each of them and every row not met.

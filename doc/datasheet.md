@@ -2,7 +2,7 @@
 
 muxsampler selects one of four analog inputs and holds it for a 10-bit SAR ADC at 10 MS/s. Each input passes a pad protection cell and a bootstrapped switch onto the bottom plate of a 1 pF sampling capacitor. A two-stage amplifier holds the sample by flip-around, with its inputs at a fixed 0.3 V, so only its output swings. The amplifier's offset is trimmed after every reset by a six-bit current DAC with a half-step cell, under control of a two-pass successive-approximation search that cancels the comparator's own offset. The IP is built in IHP SG13G2 on sg13_lv devices, with sg13_hv devices only in the pad clamps.
 
-Every figure in this sheet comes from the schematic. The IP is not drawn yet. Each figure names the run that made it.
+The sampling capacitor, the bootstrapped switches and the amplifier are drawn, and the channel benches simulate their extracted netlists. The other blocks are simulated from their schematics with estimated wire loads. Each figure names the run that made it and says which of the two it comes from.
 
 ## Ports
 
@@ -35,7 +35,7 @@ The clock generator derives four phases from clk. The gaps below are the smalles
 | hold | clk low, starts 0.5 ns or more after trk ends | S_flip, S_sum and the level-shift recharge |
 | strobe | clk high during a skipped track | comparator |
 
-The sample is taken when bp falls (bottom-plate sampling). In track the amplifier is parked in unity gain through a 40 fF level-shift capacitor that holds out near 0.6 V, so plate x stays between about 0 V and 0.6 V at the start of hold for every input. The SAR ADC should read out in the last few nanoseconds of hold; the benches take each sample 3 ns before the next rising clk edge.
+The sample is taken when bp falls (bottom-plate sampling). S_bp is wide (about 250 Ohm at ss_cold), because the track current through it would otherwise move plate x by several millivolts at the sampling instant. In track the amplifier is parked in unity gain through a 40 fF level-shift capacitor that holds out near 0.6 V, so plate x stays between about 0 V and 0.6 V at the start of hold for every input. The SAR ADC should read out in the last few nanoseconds of hold; the benches take each sample 3 ns before the next rising clk edge.
 
 ### Channel selection
 
@@ -52,7 +52,7 @@ You must hold rst_n low for at least 5 us after vdd reaches 1.08 V, so that the 
 | search B | 12 | the same with the comparator inputs swapped |
 | run | | trim = A + B + 1 in half steps, cal_done high, channel from sel |
 
-In each bit the trial code is applied at a rising edge, the hold that follows settles with it, the next track is skipped, and the comparator is strobed at the rising edge in the middle of the long hold. Control reads the decision at the next falling edge. cal_done rises 32 cycles after the release of rst_n. With trim_load high at release, trim_in is applied instead and cal_done rises after 2 cycles.
+Every register of control moves at the falling edge of clk. In each bit the trial code is applied at a falling edge, so an ordinary hold with the new code recharges the level-shift capacitor before the next track. At the following falling edge control asserts cal_hold, the next track is skipped, and the comparator is strobed at the rising edge in the middle of the long hold. Control reads the decision at the next falling edge and applies the next trial code there. cal_done rises at the 32nd falling edge after the release of rst_n, and the first channel track follows two cycles later. With trim_load high at release, trim_in is applied at the first falling edge and cal_done rises with it.
 
 ## Electrical characteristics
 
