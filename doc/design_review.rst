@@ -127,7 +127,7 @@ The landed channel (netlists, control logic, benches and their generator) was re
      - SFDR of 63.5 dB at ss_cold on the schematic, all second harmonic.
      - major
      - The harmonic was traced to S_bp, whose Vds-dependent resistance turned the track current into a square of the input slope on plate x. S_bp is four times wider. See "Second harmonic from the bottom-plate switch at ss_cold" in the design failure notes.
-     - sfdr bench at every corner: 79.9 dB at ss_cold, 84.1 dB at ss_hot, 88.4 dB at ff_cold and 86.5 dB at ff and 85 C with the bootswitch and sampcap extracted and the amplifier from its schematic (reltol 1e-4). The sfdr rows stay pending until the amplifier is drawn.
+     - sfdr bench at every corner, on the extracted core since the amplifier was drawn: 91.0 dB at tt, 83.7 dB at ss_hot, 79.6 dB at ss_cold, 85.1 dB at ff_cold and 86.8 dB at ff and 85 C (``signoff sim signoff/muxsampler.toml sfdr``, reltol 3e-4, before the whole CI run). With the bootswitch and sampcap extracted and the amplifier from its schematic (reltol 1e-4) it gave 79.9, 84.1, 88.4 and 86.5 dB at ss_cold, ss_hot, ff_cold and ff at 85 C.
    * - F4
      - The crosstalk row had no figure, because meas keeps seven digits.
      - major

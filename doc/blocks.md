@@ -358,8 +358,10 @@ The bias reference current at each crossing is in the `ibias_ua` row of the bias
 
 These figures miss their budget at a crossing:
 
-- The hold loop has 10.4 deg of phase margin at ff_hot_low, against 55 deg in the stability row and 60 deg in the design (out at 0.9 V, 32.1 deg at 0.75 V and 58.2 deg at 0.6 V). The likely cause is the bench. It charges the boost capacitor of S_flip through a 1 GOhm tie to out plus vdd, and at ff and 85 C the switch leaks about 0.9 nA from that capacitor. At the operating point the boosted gate then sits only 0.20 V above out at 0.9 V (0.34 V at 0.75 V), so S_flip is nearly off in the loop that is analysed. In the circuit the capacitor is recharged in every track and loses about 0.1 mV to that leakage in a 49 ns hold. A copy of the deck with a 1 MOhm tie gives 60.0 deg at ff_hot_low and 67.8 deg at ff_wcs_hot, where the 1 GOhm tie gives 60.4 deg. The stability bench needs a tie that holds the boost at the leaky corners before its figure at fast and hot can be read.
+- The hold loop has 10.4 deg of phase margin at ff_hot_low, against 55 deg in the stability row and 60 deg in the design (out at 0.9 V, 32.1 deg at 0.75 V and 58.2 deg at 0.6 V). The likely cause is the bench. It charges the boost capacitor of S_flip through a 1 GOhm tie to out plus vdd, and at ff and 85 C the switch leaks about 0.9 nA from that capacitor. At the operating point the boosted gate then sits only 0.20 V above out at 0.9 V (0.34 V at 0.75 V), so S_flip is nearly off in the loop that is analysed. In the circuit the capacitor is recharged in every track and loses about 0.1 mV to that leakage in a 49 ns hold. A copy of the deck with a 1 MOhm tie gives 60.0 deg at ff_hot_low and 67.8 deg at ff_wcs_hot, where the 1 GOhm tie gives 60.4 deg. The stability bench now uses a 1 MOhm tie, and the case is kept as the project's row `stability_fast_hot_low` (ff_cold at 85 C and 1.08 V). With the extracted core that row gave 56.9 deg (`signoff sim signoff/muxsampler.toml stability --corner ss_cold,ff_cold,tt,ss_hot`, with the amplifier extracted one device a finger), and the whole CI run gives its figure in the README.
 - The hold loop has 58.5 deg at ss_bcs_cold, against 60 deg in the design. The stability row of 55 deg is met. The best-case passives make the Miller capacitor and the nulling resistor smaller and raise the bias current from 6.08 uA to 7.75 uA, so the unity-gain frequency of the hold loop rises from 59 MHz at ss_cold to 80 MHz, nearer the output pole.
+The misses below stand in the pending list.
+
 - The peak kick of the comparator is 0.249 mV at ff_hot_low (0.251 mV with swapped inputs) against 0.1 mV, measured on a floating node. The net kick is 13 uV. The kick is -0.25 mV at the rising strobe edge and +0.20 mV at the falling one, and decays within about 20 ns. The likely cause is the cascodes of the preamplifier, whose gates are on vdd. At 1.08 V and 85 C their sources sit at 0.54 V and the tail at 0.38 V, so the input pair has 0.16 V across it (0.49 V at ff_cold). At the strobe the cascode source then moves 14 mV for a 40 mV step at the preamplifier output, against 6 mV for 71 mV at ff_cold, and the step reaches inp through the input devices.
 - At ss_cold and ss_bcs_cold the operating point of the startup bench is the zero-current state of the bias (`op_ibias_ua` of 1.4e-09 uA and 1.2e-08 uA), so the operating point of the bias is not unique at slow corners. The supply ramp starts the bias within 0.953 us at every crossing.
 - The trim step is 0.268 mV at ff_wcs_cold and 0.380 mV at ss_bcs_cold against 0.3 mV. The span stays above 15 mV each way, by 1.9 mV at ff_wcs_cold.

@@ -79,6 +79,24 @@ The spectrum of the held samples at tt and the offsets of every mismatch sample,
 
 ![Offset before and after calibration](offset.png)
 
+## Layout
+
+The sampling capacitor, the bootstrapped switch and the amplifier are drawn by the Magic scripts in layout/ from the kit's device generators (`make layout`). Each has its own sign-off configuration, which requires zero errors in the kit's DRC deck, an LVS match and one row on the block alone, simulated on its extraction: the capacitance of sampcap, the Ron change of bootswitch over 0.3 V to 0.9 V, and the phase margin of amp in unity gain with 2 pF. The amplifier's input pair is common-centroid (ABBA over BAAB) with dummy devices at both ends of each row, and its folding sinks and top mirror are interdigitated. tools/layout_rules.py also checks LU.b and the wide-metal spacing rules on each GDS (`make rules`).
+
+| Block | Area | Row on the block alone |
+|---|---|---|
+| sampcap | 891 um2 | capacitance 0.90 pF to 1.10 pF over the corners |
+| bootswitch | 1,088 um2 | Ron change 7.7 Ohm to 26.7 Ohm over the corners |
+| amp | 9,186 um2 | phase margin 61.7 deg to 62.6 deg over the corners |
+
+The figures come from `signoff run` on signoff/sampcap.toml, signoff/bootswitch.toml and signoff/amp.toml before the whole CI run.
+
+![Sampling capacitor](layout_sampcap.png)
+
+![Bootstrapped switch](layout_bootswitch.png)
+
+![Amplifier](layout_amp.png)
+
 ## Block budgets
 
 doc/blocks.md lists the figures of each block from its own decks (`make blocks`).
