@@ -32,6 +32,13 @@ logic-test: build/rtl/control_tb.vvp
 test: rtl layout
 	$(PYTHON) -m pytest -q tests
 
+# Sweep the model's calibration over the raw offset in tenths of a search step
+.PHONY: offset-sweep
+offset-sweep: rtl
+	mkdir -p build/model
+	@status=0; $(PYTHON) tools/model_bench.py logic --tenths --dir build/model/sweep >build/model/sweep.log 2>&1 || status=$$?; \
+	  grep -v '^FAIL' build/model/sweep.log; grep -c '^FAIL' build/model/sweep.log || true; exit $$status
+
 # Main job: the whole channel at the typical corner
 main: rtl
 	signoff sim signoff/muxsampler.toml function --corner tt
