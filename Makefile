@@ -71,6 +71,11 @@ build/gds/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || { tail -n 20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { tail -n 20 build/layout/$*.log; echo "layout: magic wrote no $@"; exit 1; }
 
+# Place and route the control logic
+.PHONY: flow
+flow:
+	flow/run.sh build/flow
+
 # Block benches at their corners, outside CI
 .PHONY: blocks
 blocks:

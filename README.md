@@ -19,7 +19,7 @@ While clk is high the selected channel tracks onto plate a of the 1 pF sampling 
 
 Every row of the specification, with its figure at each corner. Only `signoff` decides whether a row is met; this table copies its figures.
 
-The figures come from the CI run of commit fab94f9 (`.ci/run` on a clean clone, which ended SIGNOFF FAIL on one item, the crosstalk row at tt), all from the schematic. tools/results_table.py wrote the table from that run's spec/values.csv. A range is the spread over the mismatch samples, or over the `at` settings of a row. The sfdr rows have no figure because the sfdr bench withholds sfdr_db while the core is simulated from its schematic; the schematic gives sfdr_schematic_db of 85.040 dB at ff_cold, 83.685 dB at ff_cold at 85 C, 63.506 dB at ss_cold, 68.504 dB at ss_hot, 81.898 dB at tt. The crosstalk row is missing from this table: in that run the held records were written in volts with six digits, so the tt run gave 64 equal samples and no figure, and the bin 7 levels of -118 dBc to -131 dBc at the other corners were that rounding. The records are now written in nV, but a run of the crosstalk bench at tt with them still gave 64 equal samples, because meas keeps seven digits (0.1 uV at 0.6 V). The crosstalk row therefore stands in signoff/pending until the held samples are taken at a finer resolution. The rows of the model, the logic bench and the logic flow have no bench yet. signoff/pending lists all of them.
+The figures come from the CI run of commit fab94f9 (`.ci/run` on a clean clone, which ended SIGNOFF FAIL on one item, the crosstalk row at tt), all from the schematic. tools/results_table.py wrote the table from that run's spec/values.csv. A range is the spread over the mismatch samples, or over the `at` settings of a row. The sfdr rows have no figure because the sfdr bench withholds sfdr_db while the core is simulated from its schematic; the schematic gives sfdr_schematic_db of 85.040 dB at ff_cold, 83.685 dB at ff_cold at 85 C, 63.506 dB at ss_cold, 68.504 dB at ss_hot, 81.898 dB at tt. The crosstalk row is missing from this table: in that run the held records were written in volts with six digits, so the tt run gave 64 equal samples and no figure, and the bin 7 levels of -118 dBc to -131 dBc at the other corners were that rounding. The records are now written in nV, but a run of the crosstalk bench at tt with them still gave 64 equal samples, because meas keeps seven digits (0.1 uV at 0.6 V). The crosstalk row therefore stands in signoff/pending until the held samples are taken at a finer resolution. The rows of the model and the logic bench have no bench yet, and signoff/pending lists them. The rows of the logic flow came after that run, and their figures are given in Layout flow of the control logic.
 
 | Row | Unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -38,7 +38,7 @@ The figures come from the CI run of commit fab94f9 (`.ci/run` on a clean clone, 
 
 ## Commands
 
-The project needs these tools on PATH: `signoff` (the sign-off command, installed on the machine), ngspice 45 with its d_cosim code model and Icarus support (`ivlng`), Icarus Verilog, Magic, and Python 3 with NumPy, pytest and the klayout module (`$PYTHON_EXE` names a Python that has it). The kit is ihp-sg13g2 under `$PDK_ROOT`. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
+The project needs these tools on PATH: `signoff` (the sign-off command, installed on the machine), ngspice 45 with its d_cosim code model and Icarus support (`ivlng`), Icarus Verilog, Magic, Python 3 with NumPy, pytest and the klayout module (`$PYTHON_EXE` names a Python that has it), and for the logic flow OpenROAD, Yosys, KLayout and ORFS in `$FLOW_HOME`. The kit is ihp-sg13g2 under `$PDK_ROOT`. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -46,6 +46,7 @@ The project needs these tools on PATH: `signoff` (the sign-off command, installe
 | `make ci` | Runs what CI runs: the bench check, the pytest tests, the layout rule check and `signoff run` on every configuration in `signoff/`, then prints the CPU time of the sign-off runs and `signoff/pending`. |
 | `make layout` | Draws sampcap, bootswitch and amp in Magic into build/gds. |
 | `make rules` | Checks LU.b and the wide-metal spacing rules on the drawn blocks with tools/layout_rules.py. |
+| `make flow` | Places and routes the control logic with the stock ORFS flow into build/flow and prints its worst setup and hold slack and its routing and antenna violations. |
 | `make extracted` | Extracts the amplifier with `signoff extract` and merges its fingers into build/extracted/amp.merged.spice, which the channel benches simulate. |
 
 `.ci/run` installs what CI needs and calls `make ci`. Other targets are `make logic-test` (the control testbench in Icarus), `make benches` (regenerates the decks), `make blocks` (the block decks of doc/blocks.md, outside CI), `make convergence` (the solver tolerance study of doc/convergence.md, outside CI), `make pictures` (the layout pictures in doc/) and `make cost` (the CPU time of one clock cycle).
@@ -63,10 +64,11 @@ CPU_PLACEHOLDER
 | netlist/ | one hand-written subcircuit a file for each block, and muxsampler.spice, which connects them |
 | layout/ | Magic Tcl scripts of the drawn blocks (sampcap, bootswitch, amp) |
 | rtl/ | control.sv, its d_cosim wrapper and its Icarus testbench |
+| flow/ | the ORFS configuration, timing constraints and run script of the control logic |
 | benches/ | ngspice decks written by tools/gen_benches.py, and block decks in benches/blocks |
-| tools/ | the bench generator, the spectrum measurement, the layout rule check, the finger merge, the convergence study and the cycle-cost run |
+| tools/ | the bench generator, the spectrum measurement, the layout rule check, the finger merge, the convergence study, the cycle-cost run and the flow report reader |
 | tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the channel's configuration, one configuration for each drawn block, the copy of the specification's limits, and the pending list |
-| doc/ | datasheet, design review table, design failure notes, block figures, convergence study and layout pictures |
+| doc/ | datasheet, design review table, design failure notes, block figures, convergence study, logic flow and layout pictures |
 
-The real-number model, the logic bench and the logic flow are not built yet. `signoff/pending` lists each of them and every row not met.
+The real-number model and the logic bench are not built yet. `signoff/pending` lists each of them and every row not met.

@@ -56,7 +56,7 @@ Every register of control moves at the falling edge of clk. In each bit the tria
 
 ## Electrical characteristics
 
-The figures come from the CI run of commit fab94f9 (`.ci/run` on a clean clone, which ended SIGNOFF FAIL on one item, the crosstalk row at tt), all from the schematic. tools/results_table.py wrote the table from that run's spec/values.csv. A range is the spread over the mismatch samples, or over the `at` settings of a row. The sfdr rows have no figure because the sfdr bench withholds sfdr_db while the core is simulated from its schematic; the schematic gives sfdr_schematic_db of 85.040 dB at ff_cold, 83.685 dB at ff_cold at 85 C, 63.506 dB at ss_cold, 68.504 dB at ss_hot, 81.898 dB at tt. The crosstalk row is missing from this table: in that run the held records were written in volts with six digits, so the tt run gave 64 equal samples and no figure, and the bin 7 levels of -118 dBc to -131 dBc at the other corners were that rounding. The records are now written in nV, but a run of the crosstalk bench at tt with them still gave 64 equal samples, because meas keeps seven digits (0.1 uV at 0.6 V). The crosstalk row therefore stands in signoff/pending until the held samples are taken at a finer resolution. The rows of the model, the logic bench and the logic flow have no bench yet. signoff/pending lists all of them.
+The figures come from the CI run of commit fab94f9 (`.ci/run` on a clean clone, which ended SIGNOFF FAIL on one item, the crosstalk row at tt), all from the schematic. tools/results_table.py wrote the table from that run's spec/values.csv. A range is the spread over the mismatch samples, or over the `at` settings of a row. The sfdr rows have no figure because the sfdr bench withholds sfdr_db while the core is simulated from its schematic; the schematic gives sfdr_schematic_db of 85.040 dB at ff_cold, 83.685 dB at ff_cold at 85 C, 63.506 dB at ss_cold, 68.504 dB at ss_hot, 81.898 dB at tt. The crosstalk row is missing from this table: in that run the held records were written in volts with six digits, so the tt run gave 64 equal samples and no figure, and the bin 7 levels of -118 dBc to -131 dBc at the other corners were that rounding. The records are now written in nV, but a run of the crosstalk bench at tt with them still gave 64 equal samples, because meas keeps seven digits (0.1 uV at 0.6 V). The crosstalk row therefore stands in signoff/pending until the held samples are taken at a finer resolution. The rows of the model and the logic bench have no bench yet, and signoff/pending lists them. The rows of the logic flow came after that run, and their figures are given in Layout flow of the control logic.
 
 | Row | Unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
