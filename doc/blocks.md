@@ -2,7 +2,7 @@
 
 The block benches simulate one analog block, or the few blocks that a figure needs, at the corners of the specification. Each deck in `benches/blocks/` includes the schematic netlists from `netlist/`, with their estimated wire loads, and drives them through real source impedances and standard-cell buffers. The decks back the block budgets of the design and the findings of the design review. They are not part of CI and decide no row of the specification, which only `signoff run` does.
 
-Every figure on this page comes from the schematic. The results were produced by `make blocks`, and the figures at the crossings by the commands in their section.
+Every figure on this page comes from the schematic. The results were produced by `make blocks`, and the noise figures and the figures at the crossings by the commands in their sections.
 
 ## Running the benches
 
@@ -24,7 +24,7 @@ python3 tools/run_blocks.py track_hold --corners ss_cold
 | ff_cold | ff | bcs | -40 C | 1.32 V |
 | ff_hot | ff | bcs | 85 C | 1.32 V |
 
-The full set of 33 runs takes about 10 minutes on three cores. The longest decks are `track_hold` (three transients of the channel with the amplifier) and `trimdac_codes` (128 operating points).
+The 33 runs of the other decks take about 10 minutes on three cores, and the four runs of `noise` take 80 s on one. The longest decks are `track_hold` (three transients of the channel with the amplifier) and `trimdac_codes` (128 operating points).
 
 ## Writing a deck
 
@@ -43,6 +43,7 @@ Print each figure from the control section with `echo "name = $&vector"`. The ru
 | trimdac_codes | trimdac, amp, bias | amplifier in a loop gain of two through equal rppd halves, all 128 codes | tt, ss_hot, ss_cold, ff_cold |
 | comparator | comparator, bias | 1 mV decisions of both signs, straight and swapped, from 200 Ohm and 2 pF, and a second comparator on a 2 pF node held through 100 MOhm for the kick | tt, ss_hot, ss_cold, ff_cold |
 | clkgen | clkgen | 10 MHz clock, channel change 0.5 ns after a falling edge, cal, two skipped tracks (one with a strobe) and their release | tt, ss_hot, ss_cold, ff_cold |
+| noise | pad_esd, bootswitch (mux and S_flip), sampcap, th_switches, amp, bias, trimdac at code 64 | switch gates held by DC levels in a track copy and a hold copy of the channel, `.noise` from 1 kHz to 100 GHz with the input and the held output at 0.3, 0.6 and 0.9 V | tt, ss_hot, ss_cold, ff_cold |
 
 ## Results
 
@@ -188,6 +189,33 @@ The comparator takes its tail bias from the bias block, whose reference current 
 | `en1_after_v` | en1 after release (V) | clkgen | 1.20 | 1.08 | 1.08 | 1.32 | vdd |
 | `calt_after_v` | S_cal gate after release (V) | clkgen | 5.9e-08 | 9.0e-08 | 1.3e-09 | 5.4e-08 | 0 |
 | `i_avg_ua` | supply current at 10 MHz (uA) | clkgen | 9.71 | 8.82 | 8.77 | 10.7 |  |
+
+## Noise
+
+The noise of one held sample is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The `noise` deck holds the channel in each phase with DC levels on the switch gates and integrates the noise spectrum of each phase from 1 kHz to 100 GHz.
+
+In track, channel 0 is on from its 1 kOhm source through pad_esd and its bootstrapped switch, S_bp holds x at vcm, and the other three channels and S_flip are off. The noise across Cs is the charge that S_bp samples when it opens. In hold, S_flip connects out to plate a, S_sum joins x to inn and Cls sits on vref, while the amplifier, with its own trim DAC at code 64 and its own bias, drives the 2 pF load. The whole band of the noise at out is integrated, because the SAR array samples a settled output. Each phase is run with the input, or the held output, at 0.3 V, 0.6 V and 0.9 V, and the largest figure is kept.
+
+The hold loop moves the charge sampled across Cs to out with a gain of 1, so the track figure is referred to the input as it is and the hold figure at out is taken as input-referred. The input-referred noise is the root-sum-square of the two. The SNR is that of a full-scale 0.6 Vpp sine (0.212 V rms) against this noise alone, without quantization. The boost capacitors of the closed switches are set by 1 MOhm ties, which are kept out of the noise, and the loop levels by 1 GH returns, as in the stability bench. KLU is switched off in the deck, because it breaks `.noise`.
+
+These figures were made by this command, one run at a time:
+
+```
+python3 tools/run_blocks.py noise --jobs 1
+```
+
+| Figure | Meaning | Deck | tt | ss_hot | ss_cold | ff_cold | Budget |
+|---|---|---|---:|---:|---:|---:|---|
+| `track_noise_uv` | noise across Cs as S_bp opens (uV rms) | noise | 64.5 | 67.5 | 54.4 | 59.6 |  |
+| `source_noise_uv` | share of the 1 kOhm source in it (uV rms) | noise | 51.3 | 51.4 | 41.2 | 48.5 |  |
+| `hold_noise_uv` | noise at out in hold (uV rms) | noise | 268 | 278 | 224 | 258 |  |
+| `total_noise_uv` | input-referred noise of one held sample (uV rms) | noise | 275 | 286 | 231 | 265 |  |
+| `snr_db` | SNR for a 0.6 Vpp sine against that noise (dB) | noise | 57.7 | 57.4 | 59.3 | 58.1 |  |
+| `ktc_uv` | kT/C of Cs alone (uV rms) | noise | 64.9 | 67.7 | 54.7 | 60.3 | 64 |
+| `rppd_ktc_ratio` | kT/C of the pad resistor into a copy of Cs, against an ideal resistor | noise | 0.997 | 0.998 | 0.998 | 0.997 | 1 |
+| `ibias_ua` | bias reference current of the hold amplifier (uA) | noise | 10.2 | 8.98 | 6.08 | 11.5 |  |
+
+The track figure is 0.3% to 1.0% below the kT/C of Cs alone, and the 1 kOhm source gives 57% to 66% of its power. The hold figure is about four times larger, so the amplifier, with its trim DAC and bias, sets the noise of the sample rather than the sampling capacitor. Both are largest at ss_hot and smallest at ss_cold, where the temperature is lowest. Over the three levels, which the run prints in its log, the track figure changes by less than 0.1% and the hold figure by less than 5%, with the largest hold figure at 0.3 V. The rppd check shows that the kit's poly resistor makes its thermal noise in `.noise`. Its ratio falls short of 1 only because the band ends at 100 GHz, which cuts more from the 200 Ohm resistor than from the 1 kOhm one.
 
 ## Budgets not met and checks left out
 
