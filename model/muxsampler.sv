@@ -49,10 +49,11 @@ module muxsampler_model #(
   real slew_up, slew_down;
   real v_os, trim_bit[7];
   real cmp_offset, cmp_kick, cmp_delay;
-  real vdd_nominal;
+
+  // Supply level against which ripple is taken; a bench at another supply sets it
+  real vdd_nominal = 1.2;
 
   // Derived once the parameters are read
-  real memory_gain;
   real psr_flat, psr_tau;
 
   // Logic
@@ -85,7 +86,7 @@ module muxsampler_model #(
   real  charge_x;  // charge of the island x at the sampling instant
   real  v_inn_hold;  // inn at the end of the latest hold, with f on vref
   real  v_inn_track;  // the same, frozen by the floating inn through the track
-  real  v_final, v_start, kick;
+  real  v_final, v_start, kick, kicked_at;
   real  hold_started_at, slew, settle_tau, linear_from;
   logic tracking, holding;
   real  amp_offset_extra = 0.0;  // added offset, for benches that sweep it
@@ -153,12 +154,11 @@ module muxsampler_model #(
         else if (name == "cmp_offset") cmp_offset = values[0];
         else if (name == "cmp_kick") cmp_kick = values[0];
         else if (name == "cmp_delay") cmp_delay = values[0];
-        else if (name == "vdd") vdd_nominal = values[0];
         else $fatal(1, "model: unknown parameter %s", name);
       end
     end
     $fclose(fd);
-    if (read_count != 26) $fatal(1, "model: %0d parameters in %s, expected 26", read_count, Params);
+    if (read_count != 25) $fatal(1, "model: %0d parameters in %s, expected 25", read_count, Params);
     derive();
   end
 
@@ -188,24 +188,29 @@ module muxsampler_model #(
     return offset;
   endfunction
 
-  // Elmore delay of the track network, source to the sampling capacitor
+  // Elmore delay of the track network, source to the sampling capacitor.
+  // c_in holds plate a and Cs as well as the switch.
   function automatic real track_tau(input real v);
-    real c_plate;
-    c_plate = c_a + c_sa + c_s;
-    return SourceOhm * (at_level(PadCap, v) + at_level(InputCap, v) + c_plate)
-         + r_pad * (at_level(InputCap, v) + c_plate) + at_level(OnResistance, v) * c_plate + r_bp * c_s;
+    return SourceOhm * (at_level(PadCap, v) + at_level(InputCap, v)) + r_pad * at_level(InputCap, v)
+         + at_level(OnResistance, v) * (c_a + c_s) + r_bp * c_s;
+  endfunction
+
+  // Summing-node capacitance on the inn side of S_sum, apart from Cls: S_sum and the wire
+  function automatic real c_inn_side();
+    return c_inn + c_sa - c_x - c_ls;
   endfunction
 
   // Output of the flip-around hold, from charge conservation on x, inn and Cls
-  //   C_s (v_inn - out) + (C_x + C_inn + C_ls) v_inn - C_ls vref = Q_x + Q_inn
+  //   C_s (v_inn - out) + (C_sa + C_inn) v_inn - C_ls vref = Q_x + Q_inn
   //   v_inn = vcm + Vos - (out - 0.6) / A(out)
+  // Q_inn is the charge that the floating inn kept from the end of the previous hold.
   function automatic real held_output(input real q_x, input real v_inn_before, input real offset);
     real q_inn, v_inn, held;
-    q_inn = c_inn * v_inn_before + c_ls * (v_inn_before - vref);
+    q_inn = c_inn_side() * v_inn_before + c_ls * (v_inn_before - vref);
     held = q_x / (-c_s) + vcm;
     for (int i = 0; i < 4; i++) begin
       v_inn = vcm + offset - (held - table_value[Grid][2]) / at_level(OpenLoopGain, held);
-      held = v_inn + ((c_x + c_inn + c_ls) * v_inn - c_ls * vref - q_x - q_inn) / c_s;
+      held = v_inn + ((c_sa + c_inn) * v_inn - c_ls * vref - q_x - q_inn) / c_s;
     end
     return held;
   endfunction
@@ -219,7 +224,6 @@ module muxsampler_model #(
   task automatic derive();
     real injection[Levels];
     real offset, held, sum_ff, sum_f, sum_g, sum_gf, sum_1, omega2, det, flat2, tau2;
-    memory_gain = (c_inn + c_ls) / c_s;
     for (int t = PadCap; t < Injection; t++) fit_table(table_t'(t));
 
     // Injection: what the held error of the block run leaves after offset and gain
@@ -284,7 +288,7 @@ module muxsampler_model #(
 
       // Park the output through Cls: inn returns to vcm + Vos and carries Cls with it
       v_inn_track = v_inn_hold;
-      out = vref + (vcm + amp_offset(trim) - v_inn_track) * (1.0 + c_inn / c_ls);
+      out = vref + (vcm + amp_offset(trim) - v_inn_track) * (1.0 + c_inn_side() / c_ls);
 
       // Put vref on plate a while calibrating; it has settled long before the sample
       if (cal) begin
@@ -345,7 +349,8 @@ module muxsampler_model #(
         if (linear_from == 0.0) out = v_final + (v_start - v_final) * $exp(-elapsed / settle_tau);
         else if (elapsed < linear_from) out = v_start + direction * slew * elapsed;
         else out = v_final - direction * slew * settle_tau * $exp(-(elapsed - linear_from) / settle_tau);
-        out += kick + psr_flat * ripple + psr_tau * (ripple - ripple_before) / (SettleNs * 1e-9);
+        out += kick * $exp(-($realtime - kicked_at) / settle_tau)
+             + psr_flat * ripple + psr_tau * (ripple - ripple_before) / (SettleNs * 1e-9);
       end
       ripple_before = ripple;
     end
@@ -356,7 +361,8 @@ module muxsampler_model #(
     real difference;
     if (cal_hold && strobe_en) begin
       difference = (swap ? (vref - out) : (out - vref)) + cmp_offset;
-      kick += cmp_kick;
+      kick = cmp_kick;
+      kicked_at = $realtime;
       #(cmp_delay * 1e9);
       cmp = (difference > 0.0);
     end

@@ -17,8 +17,12 @@ import spectrum  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 STUDY = ROOT / "build" / "study"
 REFERENCE = "3e-5"
-TOLERANCES = ["3e-5", "1e-4", "3e-4"]
+TOLERANCES = ["3e-5", "3e-4", "1e-3"]
 CASES = [("sfdr", "tt"), ("sfdr", "ss_cold"), ("calibration", "tt"), ("calibration", "ss_cold")]
+
+# Benches too long to repeat at 3e-5, compared between the two coarser tolerances alone
+SCREENS = [("psrr", "ss_cold"), ("crosstalk", "tt")]
+SCREEN_TOLERANCES = ["3e-4", "1e-3"]
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
@@ -27,14 +31,25 @@ class StudyError(Exception):
 
 
 def study_config():
-    """The channel's configuration with the sfdr bench alone, so a corner runs once."""
+    """The channel's configuration with the studied benches alone."""
     text = (ROOT / "signoff" / "muxsampler.toml").read_text()
     head = text.split("[[bench]]", 1)[0]
-    benches = re.findall(r"\[\[bench\]\]\nname = \"(?:sfdr|calibration)\"\n(?:[^\[\n][^\n]*\n)*", text)
-    if len(benches) != 2:
-        raise StudyError("signoff/muxsampler.toml: sfdr and calibration benches not found")
+    benches = re.findall(r"\[\[bench\]\]\nname = \"(?:sfdr|calibration|psrr|crosstalk)\"\n(?:[^\[\n][^\n]*\n)*", text)
+    if len(benches) != 4:
+        raise StudyError("signoff/muxsampler.toml: sfdr, calibration, psrr and crosstalk benches not found")
+
+    # Drop a deck's own tolerance, so that -D reltol sets it
+    decks = STUDY / "decks"
+    decks.mkdir(parents=True, exist_ok=True)
+    studied = []
+    for bench in benches:
+        deck = re.search(r'^deck = "(\S+)"$', bench, re.MULTILINE).group(1)
+        text = re.sub(r"^(\.option method=gear) reltol=\S+$", r"\1", (ROOT / deck).read_text(), flags=re.MULTILINE)
+        copy = decks / pathlib.Path(deck).name
+        copy.write_text(text)
+        studied.append(bench.replace(f'deck = "{deck}"', f'deck = "{copy.relative_to(ROOT)}"'))
     path = STUDY / "study.toml"
-    path.write_text(head + "".join("[[bench]]" + bench.split("[[bench]]", 1)[-1] + "\n" for bench in benches))
+    path.write_text(head + "".join("[[bench]]" + bench.split("[[bench]]", 1)[-1] + "\n" for bench in studied))
     return path
 
 
@@ -55,10 +70,13 @@ def run_one(config, bench, corner, tolerance):
 
 
 def run(jobs):
+    STUDY.mkdir(parents=True, exist_ok=True)
     config = study_config()
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(run_one, config, bench, corner, tolerance)
                    for bench, corner in CASES for tolerance in TOLERANCES]
+        futures += [pool.submit(run_one, config, bench, corner, tolerance)
+                    for bench, corner in SCREENS for tolerance in SCREEN_TOLERANCES]
         for future in concurrent.futures.as_completed(futures):
             print("study: finished %s %s %s, exit %d" % future.result(), flush=True)
 
@@ -100,6 +118,19 @@ def table():
             cpu = f"{values['cpu_s']:.0f}" if "cpu_s" in values else "not measured"
             rows.append(f"| {bench} | {corner} | {tolerance} | {cpu} | {figure} | "
                         f"{difference.mean() * 1e6:.2f} | {np.sqrt((difference ** 2).mean()) * 1e6:.2f} |")
+    rows += ["", "| Bench | Corner | reltol | CPU time (s) | Figures |", "|---|---|---|---:|---|"]
+    for bench, corner in SCREENS:
+        for tolerance in SCREEN_TOLERANCES:
+            try:
+                values = figures(bench, corner, tolerance)
+            except StudyError as error:
+                rows.append(f"| {bench} | {corner} | {tolerance} | | no figures: {error} |")
+                continue
+            names = ["psrr_db"] if bench == "psrr" else ["crosstalk_dbc", "floor_dbc"]
+            shown = ", ".join(f"{name} {values[name]:.2f}" if name in values else f"{name} not printed"
+                              for name in names)
+            cpu = f"{values['cpu_s']:.0f}" if "cpu_s" in values else "not measured"
+            rows.append(f"| {bench} | {corner} | {tolerance} | {cpu} | {shown} |")
     return "\n".join(rows)
 
 

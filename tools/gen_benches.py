@@ -20,6 +20,11 @@ LOAD_W = 36.5            # um, 2 pF cap_cmim load
 BIAS_PROBE = "@n.xdut.xbias.xmref.nsg13_lv_pmos[ids]"
 SOLVER = ".option method=gear"
 
+# Benches whose figures hold at a coarser tolerance than [vars] reltol gives, from the
+# convergence study in doc/convergence.md; the spectral records that need it keep reltol.
+COARSE_RELTOL = "1e-3"
+COARSE_BENCHES = {"calibration", "function", "psrr", "trimrange", "crosstalk"}
+
 SIN_BIN = 31
 TONE_BIN = 7
 POINTS = 64
@@ -54,6 +59,8 @@ class Deck:
 
     def text(self):
         body = list(self.lines)
+        if self.name in COARSE_BENCHES:
+            body = [f"{SOLVER} reltol={COARSE_RELTOL}" if line == SOLVER else line for line in body]
         body += ["", ".control", "save " + " ".join(self.saves)]
         if any(line.startswith("A") for line in self.lines):
             # Restore trtol: ngspice drops it to 1 whenever an XSPICE device is present, which

@@ -18,6 +18,10 @@ DRAWN = ["bootswitch", "sampcap", "amp"]
 # Typical parameters for the logic bench, written by tools/model_params.py
 TYPICAL_PARAMS = ROOT / "tests" / "cases" / "model" / "tt.params"
 
+# Tolerance of the transistor record. The spurs compared lie near -90 dBc, where the
+# channel benches' 3e-4 and even 1e-4 still move the record (doc/convergence.md).
+AGREEMENT_RELTOL = "3e-5"
+
 # The sfdr bench's clock rises first at 6010 ns and the model's at 50 ns
 TIME_SHIFT_NS = 5960.0
 FIRST_SAMPLE_NS = 1247.0
@@ -135,7 +139,8 @@ def transistor_record(work):
         if line.strip() == ".control":
             body.append("set num_threads=1")
     deck = work / "transistor.sp"
-    deck.write_text("\n".join([deck_lines[0], f".include {header}", f".include {netlist}", *body]) + "\n")
+    deck.write_text("\n".join([deck_lines[0], f".include {header}", f".option reltol={AGREEMENT_RELTOL}",
+                               f".include {netlist}", *body]) + "\n")
 
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True,
                             timeout=3600)

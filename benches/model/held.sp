@@ -7,9 +7,9 @@ Vdd vdd 0 {vdd}
 Vvcm vcm 0 0.3
 Vvref vref 0 0.6
 
-* Input through 1 kOhm and the pad, one level a cycle, changed after each read
-Vin source 0 PWL(0 0.6 98n 0.6 98.2n 0.3 198n 0.3 198.2n 0.45
-+ 298n 0.45 298.2n 0.6 398n 0.6 398.2n 0.75 498n 0.75 498.2n 0.9)
+* Input through 1 kOhm and the pad, three cycles a level, changed just before a track
+Vin source 0 PWL(0 0.6 98n 0.6 98.2n 0.3 398n 0.3 398.2n 0.45
++ 698n 0.45 698.2n 0.6 998n 0.6 998.2n 0.75 1298n 0.75 1298.2n 0.9)
 Rsource source pad 1k
 Xpad pad in0 vdd 0 pad_esd
 
@@ -38,18 +38,20 @@ Xbias vbp vbn vdd 0 bias
 Xtrim 0 0 0 0 0 0 vdd vref fold_a fold_b vbn vdd 0 trimdac
 Xload out 0 cap_cmim w=36.5u l=36.5u
 
-.option method=gear
+* Resolve the held error to a few uV: its curvature over the range sets the model's
+* second harmonic, and reltol 3e-4 leaves tens of uV in a held sample.
+.option method=gear reltol=1e-5
 
 .control
 set num_threads=1
 set result = held.out
 echo "* held" > $result
 save v(out) v(source) @n.xbias.xmref.nsg13_lv_pmos[ids]
-tran 0.1n 600n
+tran 0.1n 1600n
 let held = v(out) - v(source)
 
-* Read each hold 3 ns before the next track, as the SAR does
-foreach cycle 1 2 3 4 5
+* Read the last hold of each level 3 ns before the next track, as the SAR does
+foreach cycle 3 6 9 12 15
   let read = $cycle * 100n + 97n
   meas tran level find v(source) at=$&read
   meas tran v_held find held at=$&read
@@ -57,7 +59,7 @@ foreach cycle 1 2 3 4 5
 end
 
 * Slew from the park level, between 20% and 80% of the step
-foreach cycle 1 5
+foreach cycle 1 13
   let start = $cycle * 100n + 48n
   let read = $cycle * 100n + 97n
   meas tran park find v(out) at=$&start

@@ -60,6 +60,7 @@ module record_tb;
     pad2 = 0.6;
     pad3 = 0.6;
     vdd = vdd_level;
+    dut.vdd_nominal = vdd_level;
     trim_load = !calibrate;
     rst_n = 1'b0;
 

@@ -64,6 +64,14 @@ module logic_tb;
     return sum / 63.0;
   endfunction
 
+  // Half a step at a final code: the larger offset change to a neighbouring 7-bit code
+  function automatic real half_step_at(input int code);
+    real below, above;
+    below = (code > 0) ? $abs(dut.held_offset(code) - dut.held_offset(code - 1)) : 0.0;
+    above = (code < 127) ? $abs(dut.held_offset(code + 1) - dut.held_offset(code)) : 0.0;
+    return (below > above) ? below : above;
+  endfunction
+
   // Code whose held offset is nearest zero: the model's balance
   function automatic int balance_code();
     int best;
@@ -86,7 +94,7 @@ module logic_tb;
   // Calibrate at a raw amplifier and comparator offset, and judge the code
   task automatic calibrate(input real amp_offset, input real cmp_offset);
     int cycles, balance;
-    real residual, step;
+    real residual, half_step;
     dut.amp_offset_extra = amp_offset;
     dut.cmp_offset = cmp_offset;
     trim_load = 1'b0;
@@ -102,16 +110,16 @@ module logic_tb;
     @(negedge clk);
     #1 if (dut.cal !== 1'b0) fail("cal still high after calibration");
 
-    step = search_step();
     residual = dut.held_offset(trim_out);
+    half_step = half_step_at(trim_out);
     balance = balance_code();
     if (cal_clip) begin
       clipped++;
     end else begin
       if ($abs(residual) > $abs(worst_residual)) worst_residual = residual;
-      if ($abs(residual) > step / 2.0)
-        fail($sformatf("offset %0.2f mV, comparator %0.1f mV: residual %0.3f mV beyond half a step of %0.3f mV",
-                       amp_offset * 1e3, cmp_offset * 1e3, residual * 1e3, step * 1e3));
+      if ($abs(residual) > half_step)
+        fail($sformatf("offset %0.2f mV, comparator %0.1f mV: residual %0.4f mV beyond half a step of %0.4f mV",
+                       amp_offset * 1e3, cmp_offset * 1e3, residual * 1e3, half_step * 1e3));
       if (trim_out > balance + 1 || trim_out + 1 < balance)
         fail($sformatf("offset %0.2f mV, comparator %0.1f mV: code %0d against the balance %0d",
                        amp_offset * 1e3, cmp_offset * 1e3, trim_out, balance));
@@ -121,8 +129,8 @@ module logic_tb;
   initial begin
     static real comparator_offsets[5] = '{0.0, 4e-3, -4e-3, 16e-3, -16e-3};
     real nominal_cmp_offset, step, span, offset;
-    int tenths;
-    if (!$value$plusargs("tenths=%d", tenths)) tenths = 0;
+    logic tenths;
+    tenths = $test$plusargs("tenths");
 
     // Reset test: every logic input unknown, then defined with rst_n low
     clk = 1'bx;
@@ -163,7 +171,7 @@ module logic_tb;
       offset = -span;
       while (offset <= span + 1e-9) begin
         calibrate(offset - dut.v_os, nominal_cmp_offset + comparator_offsets[k]);
-        offset += (tenths != 0) ? step / 10.0 : step;
+        offset += tenths ? step / 10.0 : step;
       end
       $display("logic_tb: comparator offset %0.1f mV done, %0d calibrations, %0d failures",
                comparator_offsets[k] * 1e3, calibrations, failures);

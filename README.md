@@ -48,8 +48,10 @@ The project needs these tools on PATH: `signoff` (the sign-off command, installe
 | `make rules` | Checks LU.b and the wide-metal spacing rules on the drawn blocks with tools/layout_rules.py. |
 | `make flow` | Places and routes the control logic with the stock ORFS flow into build/flow and prints its worst setup and hold slack and its routing and antenna violations. |
 | `make extracted` | Extracts the amplifier with `signoff extract` and merges its fingers into build/extracted/amp.merged.spice, which the channel benches simulate. |
+| `signoff sim signoff/muxsampler.toml model --corner tt` | Runs the block decks of benches/model at one corner, writes the model's parameters and runs the real-number model for 64 and 1024 held samples and one calibration. |
+| `make offset-sweep` | Calibrates the model over raw offsets of -25 mV to +25 mV in tenths of a search step, at five comparator offsets (doc/model.md). |
 
-`.ci/run` installs what CI needs and calls `make ci`. Other targets are `make logic-test` (the control testbench in Icarus), `make benches` (regenerates the decks), `make blocks` (the block decks of doc/blocks.md, outside CI), `make convergence` (the solver tolerance study of doc/convergence.md, outside CI), `make pictures` (the layout pictures in doc/) and `make cost` (the CPU time of one clock cycle).
+`.ci/run` installs what CI needs and calls `make ci`. Other targets are `make logic-test` (the control testbench in Icarus), `make benches` (regenerates the decks), `make blocks` (the block decks of doc/blocks.md, outside CI), `make convergence` (the solver tolerance study of doc/convergence.md, outside CI), `make pictures` (the layout pictures in doc/) and `make cost` (the CPU time of one clock cycle). The logic testbench around the model runs with `python3 tools/model_bench.py logic`, and the agreement of the model with the transistors with `signoff sim signoff/muxsampler.toml agreement --corner tt`.
 
 ## Simulation cost
 
@@ -63,12 +65,13 @@ CPU_PLACEHOLDER
 |---|---|
 | netlist/ | one hand-written subcircuit a file for each block, and muxsampler.spice, which connects them |
 | layout/ | Magic Tcl scripts of the drawn blocks (sampcap, bootswitch, amp) |
-| rtl/ | control.sv, its d_cosim wrapper and its Icarus testbench |
+| rtl/ | control.sv, its d_cosim wrapper, its own testbench and the logic testbench around the model (rtl/tb) |
+| model/ | the real-number SystemVerilog model of the channel and its record testbench |
 | flow/ | the ORFS configuration, timing constraints and run script of the control logic |
-| benches/ | ngspice decks written by tools/gen_benches.py, and block decks in benches/blocks |
-| tools/ | the bench generator, the spectrum measurement, the layout rule check, the finger merge, the convergence study, the cycle-cost run and the flow report reader |
+| benches/ | ngspice decks written by tools/gen_benches.py, block decks in benches/blocks, and the decks that give the model its parameters in benches/model |
+| tools/ | the bench generator, the spectrum measurement, the layout rule check, the finger merge, the convergence study, the cycle-cost run, the flow report reader, the model's parameter writer and benches, and the datasheet plots |
 | tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the channel's configuration, one configuration for each drawn block, the copy of the specification's limits, and the pending list |
-| doc/ | datasheet, design review table, design failure notes, block figures, convergence study, logic flow and layout pictures |
+| doc/ | datasheet, design review table, design failure notes, block figures, convergence study, model, logic flow, plots and layout pictures |
 
-The real-number model and the logic bench are not built yet. `signoff/pending` lists each of them and every row not met.
+`signoff/pending` lists every row, part or case that is not met yet, with its figure and reason.

@@ -1,28 +1,41 @@
 # Solver tolerance
 
-Every channel bench takes its relative tolerance from the `reltol` entry of `[vars]` in signoff/muxsampler.toml, which `[spice]` passes to ngspice. The benches use gear integration, `xtrtol` of 7 and a 5 ns largest step, as doc/failures.md explains. The tolerance was chosen by running the sfdr and calibration benches at tt and ss_cold with reltol of 3e-5, 1e-4 and 3e-4 and comparing each run with the 3e-5 one.
+Every channel bench takes its relative tolerance from the `reltol` entry of `[vars]` in signoff/muxsampler.toml (3e-4), which `[spice]` passes to ngspice, unless its deck sets its own. The calibration, function, supply rejection, crosstalk and trim range decks set reltol 1e-3 (COARSE_BENCHES in tools/gen_benches.py), and the agreement bench takes its transistor record at 3e-5. The benches use gear integration, `xtrtol` of 7 and a 5 ns largest step, as doc/failures.md explains.
 
 ## Study
 
-The runs were made with `signoff sim` on the schematic of the channel as it stood before the bottom-plate switch was widened (the sfdr runs at ss_cold therefore show the old second harmonic), nominal devices, one ngspice thread each, about ten runs at a time on the 8-core machine. `tools/convergence.py run` repeats them, and `tools/convergence.py table` wrote the table below from the run folders in build/study. The sfdr runs at ss_cold with 3e-5 and 3e-4 and at tt with 1e-4 were started by hand without a CPU record, so their CPU time is not given. The calibration runs hold no mismatch (`--samples 0`).
+`tools/convergence.py run -j 8` (what `make convergence` runs, with eight jobs) ran the sfdr and calibration benches at tt and ss_cold with reltol of 3e-5, 3e-4 and 1e-3, and the supply rejection bench at ss_cold and the crosstalk bench at tt with 3e-4 and 1e-3, with `signoff sim` on the channel with its drawn blocks extracted, nominal devices (`--samples 0`) and one ngspice thread each, eight runs at a time on the 8-core machine. Study copies of the decks drop their own tolerance, so `-D reltol` sets it. `tools/convergence.py table` wrote the tables below from the run folders in build/study. For the calibration bench, the held-sample columns compare the two trimmed samples that make `offset_mv`.
 
 | Bench | Corner | reltol | CPU time (s) | Figure | Held samples against 3e-5, mean (uV) | rms (uV) |
 |---|---|---|---:|---|---:|---:|
-| sfdr | tt | 3e-5 | 1207 | SFDR 82.78 dB | 0.00 | 0.00 |
-| sfdr | tt | 1e-4 | not measured | SFDR 81.78 dB | -4.65 | 15.67 |
-| sfdr | tt | 3e-4 | 539 | SFDR 81.79 dB | -39.23 | 47.89 |
-| sfdr | ss_cold | 3e-5 | not measured | SFDR 63.69 dB | 0.00 | 0.00 |
-| sfdr | ss_cold | 1e-4 | 955 | SFDR 63.44 dB | -10.29 | 23.14 |
-| sfdr | ss_cold | 3e-4 | not measured | SFDR 63.22 dB | -82.85 | 85.34 |
-| calibration | tt | 3e-5 | 476 | offset 0.103 mV, raw -0.218 mV | 0.00 | 0.00 |
-| calibration | tt | 1e-4 | 327 | offset 0.094 mV, raw -0.224 mV | -8.72 | 8.75 |
-| calibration | tt | 3e-4 | 234 | offset 0.067 mV, raw -0.256 mV | -36.09 | 36.10 |
-| calibration | ss_cold | 3e-5 | 622 | offset 0.250 mV, raw 0.611 mV | 0.00 | 0.00 |
-| calibration | ss_cold | 1e-4 | 425 | offset 0.236 mV, raw 0.593 mV | -14.46 | 14.47 |
-| calibration | ss_cold | 3e-4 | 300 | offset 0.160 mV, raw 0.533 mV | -89.93 | 89.93 |
+| sfdr | tt | 3e-5 | 1086 | SFDR 92.81 dB | 0.00 | 0.00 |
+| sfdr | tt | 3e-4 | 490 | SFDR 91.03 dB | -89.04 | 93.16 |
+| sfdr | tt | 1e-3 | 313 | SFDR 79.16 dB | -185.79 | 199.04 |
+| sfdr | ss_cold | 3e-5 | 1343 | SFDR 78.52 dB | 0.00 | 0.00 |
+| sfdr | ss_cold | 3e-4 | 555 | SFDR 79.57 dB | -125.95 | 136.17 |
+| sfdr | ss_cold | 1e-3 | 342 | SFDR 76.09 dB | -322.74 | 334.59 |
+| calibration | tt | 3e-5 | 444 | offset 0.257 mV, raw 5.083 mV | 0.00 | 0.00 |
+| calibration | tt | 3e-4 | 214 | offset 0.169 mV, raw 4.994 mV | -88.30 | 88.30 |
+| calibration | tt | 1e-3 | 132 | offset 0.078 mV, raw 4.835 mV | -179.17 | 179.18 |
+| calibration | ss_cold | 3e-5 | 554 | offset 0.069 mV, raw 4.795 mV | 0.00 | 0.00 |
+| calibration | ss_cold | 3e-4 | 246 | offset -0.068 mV, raw 4.685 mV | -137.41 | 137.41 |
+| calibration | ss_cold | 1e-3 | 161 | offset 0.438 mV, raw 4.460 mV | 368.52 | 368.53 |
 
-For the calibration bench, the held-sample columns compare the two trimmed samples that make `offset_mv`.
+| Bench | Corner | reltol | CPU time (s) | Figures |
+|---|---|---|---:|---|
+| psrr | ss_cold | 3e-4 | 183 | psrr_db not printed |
+| psrr | ss_cold | 1e-3 | 307 | psrr_db 49.97 |
+| crosstalk | tt | 3e-4 | 845 | crosstalk_dbc -93.27, floor_dbc -102.04 |
+| crosstalk | tt | 1e-3 | 515 | crosstalk_dbc -94.37, floor_dbc -109.48 |
+
+The supply rejection run at ss_cold with 3e-4 stopped at 8.01 us, a rising clk edge, with "Timestep too small" at vref, and gave no figure. The CI run of commit e213f5a failed the same way at that corner.
 
 ## Choice
 
-The benches run at reltol 3e-4. Against 3e-5 it moves the held samples by 36 uV to 90 uV, almost all of it a common shift. The shift goes into the DC bin, which no spectral figure reads, and it is 6 % of the 1.5 mV offset limit. The part that varies from sample to sample is 18 uV to 28 uV rms, which puts about -95 dBc into each bin of a 64-point record against a 0.3 V tone, so it does not limit the crosstalk or supply rejection figures. The SFDR lies within 1 dB of the 3e-5 run, on the low side. A calibration at 3e-4 takes 0.70 times the CPU time of one at 1e-4 and 0.48 times that of one at 3e-5. A tolerance of 1e-4 would keep every figure within 15 uV but would cost about 40 % more CPU time, which the whole sign-off run can't afford.
+The SFDR needs 3e-4. At 1e-3 the held samples move by 0.2 mV to 0.33 mV rms against 3e-5, and the SFDR falls by 13.7 dB at tt and 2.4 dB at ss_cold, so the figure would measure the solver. At 3e-4 it lies within 1.8 dB of the 3e-5 run at tt and 1.1 dB at ss_cold.
+
+The calibration, function and trim range benches judge held samples against limits of 1.5 mV, 3 mV and 15 mV. At 1e-3 the calibrated offset moved by 0.18 mV at tt and 0.37 mV at ss_cold against 3e-5, and the raw offset by 0.25 mV and 0.34 mV. These runs take 0.62 to 0.65 times the CPU time of a 3e-4 run. The offset figures in the results therefore carry up to about 0.4 mV of solver error, which the row's margin covers (the 3e-4 run of commit e213f5a gave -0.41 mV to +0.26 mV over 24 samples).
+
+The supply rejection and crosstalk benches read one bin of a 64-point record. At 1e-3 the crosstalk at tt was -94.4 dBc against -93.3 dBc at 3e-4, with floors of -109.5 dBc and -102.0 dBc, and the run took 0.61 times the CPU time. The supply rejection at ss_cold ran through at 1e-3 (50.0 dB) where 3e-4 stopped.
+
+The agreement row compares spurs near -92 dBc, where 3e-4 and 1e-4 still move the record, so its transistor record runs at 3e-5 (1,086 s of CPU at tt in this study).
