@@ -63,9 +63,10 @@ class Deck:
             body = [f"{SOLVER} reltol={COARSE_RELTOL}" if line == SOLVER else line for line in body]
         body += ["", ".control", "save " + " ".join(self.saves)]
         if any(line.startswith("A") for line in self.lines):
-            # Restore trtol: ngspice drops it to 1 whenever an XSPICE device is present, which
-            # doubles the run time, and the logic here only moves at clock edges.
-            body += ["set xtrtol=7"]
+            # Raise trtol: ngspice drops it to 1 whenever an XSPICE device is present, which
+            # doubles the run time, and the logic here only moves at clock edges. At its
+            # default of 7 two runs stopped on a rising clk edge (doc/failures.md), so 5.
+            body += ["set xtrtol=5"]
         body += self.control
         body += [".endc", ".end", ""]
         return "\n".join(body)

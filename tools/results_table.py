@@ -42,10 +42,24 @@ def cell(values):
     return f"{low:.4g} to {high:.4g}"
 
 
+def source_of(row):
+    """What a row's figure is simulated on."""
+    if row == "model_agreement":
+        return "model against channel"
+    if row.startswith("model_"):
+        return "model"
+    if row.startswith("logic_"):
+        return "model and control.sv in Icarus"
+    if row.startswith("flow_"):
+        return "routed logic"
+    return "channel"
+
+
 def table(figures):
-    lines = ["| Row | Unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    lines = ["| Row | Unit | Source | " + " | ".join(CORNERS) + " |", "|---|---|---|" + "---|" * len(CORNERS)]
     for (row, unit), by_corner in figures.items():
-        lines.append(f"| {row} | {unit} | " + " | ".join(cell(by_corner.get(c, [])) for c in CORNERS) + " |")
+        lines.append(f"| {row} | {unit} | {source_of(row)} | "
+                     + " | ".join(cell(by_corner.get(c, [])) for c in CORNERS) + " |")
     return "\n".join(lines)
 
 

@@ -55,7 +55,7 @@ The project needs these tools on PATH: `signoff` (the sign-off command, installe
 
 ## Simulation cost
 
-Every channel bench runs at reltol 3e-4, chosen by the study in doc/convergence.md. The channel simulates the amplifier's extraction with its fingers merged, one device for each group of parallel fingers. Magic's extraction has one device a finger (420 in the amplifier against 45 in its schematic). An sfdr run took 1.6 times as much CPU time with it (about 870 s against 550 s at each of ss_cold, ff_cold and tt, `signoff sim signoff/muxsampler.toml sfdr` with eight to ten runs at once), and gave SFDR within 3 dB of the merged netlist: 93.9, 82.4, 78.0, 86.2 and 83.6 dB against 91.0, 83.7, 79.6, 85.1 and 86.8 dB at tt, ss_hot, ss_cold, ff_cold and ff at 85 C. The merged netlist keeps every extracted capacitance. At tt its hold loop has 63.8 degrees of phase margin and 22 fF on inn, against 61.7 degrees and 26 fF with one device a finger (`signoff sim signoff/muxsampler.toml stability --corner tt`). signoff/amp.toml signs the amplifier off on Magic's own extraction.
+The sfdr, leakage, power, stability, start-up and channel change benches run at reltol 3e-4, the calibration, function, supply rejection, crosstalk and trim range benches at 1e-3, and the agreement bench's transistor record at 3e-5, as the study in doc/convergence.md chose. The channel simulates the amplifier's extraction with its fingers merged, one device for each group of parallel fingers. Magic's extraction has one device a finger (420 in the amplifier against 45 in its schematic). An sfdr run took 1.6 times as much CPU time with it (about 870 s against 550 s at each of ss_cold, ff_cold and tt, `signoff sim signoff/muxsampler.toml sfdr` with eight to ten runs at once), and gave SFDR within 3 dB of the merged netlist: 93.9, 82.4, 78.0, 86.2 and 83.6 dB against 91.0, 83.7, 79.6, 85.1 and 86.8 dB at tt, ss_hot, ss_cold, ff_cold and ff at 85 C. The merged netlist keeps every extracted capacitance. At tt its hold loop has 63.8 degrees of phase margin and 22 fF on inn, against 61.7 degrees and 26 fF with one device a finger (`signoff sim signoff/muxsampler.toml stability --corner tt`). signoff/amp.toml signs the amplifier off on Magic's own extraction.
 
 CPU_PLACEHOLDER
 

@@ -1,6 +1,6 @@
 # Solver tolerance
 
-Every channel bench takes its relative tolerance from the `reltol` entry of `[vars]` in signoff/muxsampler.toml (3e-4), which `[spice]` passes to ngspice, unless its deck sets its own. The calibration, function, supply rejection, crosstalk and trim range decks set reltol 1e-3 (COARSE_BENCHES in tools/gen_benches.py), and the agreement bench takes its transistor record at 3e-5. The benches use gear integration, `xtrtol` of 7 and a 5 ns largest step, as doc/failures.md explains.
+Every channel bench takes its relative tolerance from the `reltol` entry of `[vars]` in signoff/muxsampler.toml (3e-4), which `[spice]` passes to ngspice, unless its deck sets its own. The calibration, function, supply rejection, crosstalk and trim range decks set reltol 1e-3 (COARSE_BENCHES in tools/gen_benches.py), and the agreement bench takes its transistor record at 3e-5. The benches use gear integration, `xtrtol` of 5 and a 5 ns largest step, as doc/failures.md explains. The study below ran with `xtrtol` of 7, before two runs stopped at that setting.
 
 ## Study
 

@@ -2,7 +2,7 @@
 
 muxsampler selects one of four analog inputs and holds it for a 10-bit SAR ADC at 10 MS/s. Each input passes a pad protection cell and a bootstrapped switch onto the bottom plate of a 1 pF sampling capacitor. A two-stage amplifier holds the sample by flip-around, with its inputs at a fixed 0.3 V, so only its output swings. The amplifier's offset is trimmed after every reset by a six-bit current DAC with a half-step cell, under control of a two-pass successive-approximation search that cancels the comparator's own offset. The IP is built in IHP SG13G2 on sg13_lv devices, with sg13_hv devices only in the pad clamps.
 
-The sampling capacitor, the bootstrapped switches and the amplifier are drawn, and the channel benches simulate their extracted netlists. The other blocks are simulated from their schematics with estimated wire loads. Each figure names the run that made it and says which of the two it comes from.
+The sampling capacitor, the bootstrapped switches and the amplifier are drawn, and the channel benches simulate their extracted netlists. The other blocks are simulated from their schematics with estimated wire loads. A real-number SystemVerilog model of the whole channel (model/muxsampler.sv, described in doc/model.md) takes its parameters from block simulations at each corner and runs the same control logic, so you can simulate a SAR around the channel at logic speed. Each figure names the run that made it and says whether it comes from the channel's transistors, the model or the routed logic.
 
 ## Ports
 
@@ -21,6 +21,18 @@ The sampling capacitor, the bootstrapped switches and the amplifier are drawn, a
 | cal_clip | output | 0 to vdd | a search ended at code 0 or 63, so the offset is outside the trim range |
 | trim_out[6:0] | output | 0 to vdd | trim code in use, for storage |
 | vdd, vss | supply | 1.08 V to 1.32 V | single supply |
+
+## Timing
+
+| Parameter | Value |
+|---|---|
+| clk | 10 MHz, 50 % duty; high is track, low is hold |
+| sample instant | when bp falls after the falling clk edge, 0.5 ns or more before the selected switch opens |
+| held output | settled for the last few nanoseconds of hold; the benches read it 3 ns before the next rising clk edge |
+| sel[1:0] | registered at the falling clk edge; takes effect at the next track |
+| rst_n | low for at least 5 us after vdd reaches 1.08 V; the benches release it 20 ns after a falling clk edge |
+| calibration | cal_done rises at the 32nd falling clk edge after rst_n rises |
+| trim_load | sampled at the first falling edge after rst_n rises; trim_in applies and cal_done rises there |
 
 ## Operation
 
@@ -56,28 +68,58 @@ Every register of control moves at the falling edge of clk. In each bit the tria
 
 ## Electrical characteristics
 
-The figures come from the CI run of commit fab94f9 (`.ci/run` on a clean clone, which ended SIGNOFF FAIL on one item, the crosstalk row at tt), all from the schematic. tools/results_table.py wrote the table from that run's spec/values.csv. A range is the spread over the mismatch samples, or over the `at` settings of a row. The sfdr rows have no figure because the sfdr bench withholds sfdr_db while the core is simulated from its schematic; the schematic gives sfdr_schematic_db of 85.040 dB at ff_cold, 83.685 dB at ff_cold at 85 C, 63.506 dB at ss_cold, 68.504 dB at ss_hot, 81.898 dB at tt. The crosstalk row is missing from this table: in that run the held records were written in volts with six digits, so the tt run gave 64 equal samples and no figure, and the bin 7 levels of -118 dBc to -131 dBc at the other corners were that rounding. The records are now written in nV, but a run of the crosstalk bench at tt with them still gave 64 equal samples, because meas keeps seven digits (0.1 uV at 0.6 V). The crosstalk row therefore stands in signoff/pending until the held samples are taken at a finer resolution. The rows of the model and the logic bench have no bench yet, and signoff/pending lists them. The rows of the logic flow came after that run, and their figures are given in Layout flow of the control logic.
+CI_PARAGRAPH
 
-| Row | Unit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| function_tt | mV | 0.1279 |  |  |  |
-| function | mV | 0.1279 | 0.2909 | 0.2568 | 0.0885 |
-| offset | mV | -0.1972 to 0.05735 | -0.0614 to 0.2124 | -0.3949 to 0.1318 | -0.4062 to 0.1379 |
-| offset_before_trim | mV | -1.593 to 3.346 | -1.051 to 3.763 | 0.143 to 4.086 | -1.636 to 3.209 |
-| calibration_cycles | cycles | 32 | 32 | 32 | 32 |
-| psrr | dB | 46.74 | 45.95 | 49.7 | 47.24 |
-| leakage | nA | 0.02566 to 0.7182 | 0.05115 to 0.08912 | 0.05115 to 0.08912 | 0.3344 to 4.208 |
-| power | mW | 0.7033 |  |  |  |
-| stability | deg | 65.08 | 63.92 | 64.11 | 65.31 |
-| startup | us | 0.932 | 0.9317 | 0.9519 | 0.9354 |
-| trim_range | mV | 20.28 | 22.5 | 22.93 | 18.13 |
-| channel_break | ns | 51.15 | 51.78 | 51.62 | 50.78 |
+RESULTS_TABLE
 
-The spectrum of the held samples at tt and the offsets of every mismatch sample, from the same run:
+The source column says what each figure is simulated on. "channel" is the whole channel at transistor level, with bootswitch, sampcap and amp extracted from their layouts and the other blocks from their schematics with estimated wire loads. "model" is the real-number model, with parameters from block decks at the same corner. "model and control.sv in Icarus" is the logic testbench around the model, and "routed logic" is control.sv after the OpenROAD flow. A range is the spread over the mismatch samples, or over the `at` settings of a row. The calibration, function, supply rejection, crosstalk and trim range benches run at reltol 1e-3, which leaves up to about 0.4 mV of solver error in an offset figure (doc/convergence.md).
+
+## Curves
+
+The held spectrum at tt and at the corner with the lowest SFDR, from the sfdr bench of the same run:
 
 ![Spectrum of held samples at tt](spectrum_tt.png)
 
+![Spectrum of held samples at the worst corner](spectrum_worst.png)
+
+The offset before and after calibration of every mismatch sample:
+
 ![Offset before and after calibration](offset.png)
+
+The on-resistance of the mux switch in track against its input, from the switch deck of the model bench at each corner (extracted bootswitch):
+
+![Ron against input](ron.png)
+
+A calibration on the model at tt, with the trim code and the held output at each cycle. The strobed holds are marked. Search A runs with the comparator inputs straight and search B with them swapped:
+
+![Calibration sequence](calibration.png)
+
+The model's spectrum of 1024 held samples at 497/1024 fs, tt:
+
+![Model spectrum](model_spectrum.png)
+
+The model's rejection of 50 mV supply ripple at the held output against the ripple frequency, tt. The model carries the small-signal transfer of the closed hold loop, which gives lower rejection than the channel's supply rejection bench (doc/model.md):
+
+![Supply rejection on the model](psr.png)
+
+tools/plots.py drew these from the run folder of the CI run named above (`python3 tools/plots.py build/signoff/muxsampler`).
+
+## Noise
+
+The noise of a held sample is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise block deck integrates the track network's noise on the sampling capacitor and the hold loop's noise at out, and takes their root-sum-square as the input-referred noise (`python3 tools/run_blocks.py noise --jobs 1`, doc/blocks.md, section Noise).
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---:|---:|---:|---:|
+| track, across Cs as S_bp opens (uV rms) | 64.5 | 67.5 | 54.4 | 59.6 |
+| hold, at out (uV rms) | 268 | 278 | 224 | 258 |
+| input-referred (uV rms) | 275 | 286 | 231 | 265 |
+| SNR for a 0.6 Vpp sine against this noise alone (dB) | 57.7 | 57.4 | 59.3 | 58.1 |
+
+The amplifier with its trim DAC and bias sets the noise, about four times the kT/C of the sampling capacitor. Note that 275 uV rms is about half of the 10-bit LSB over 0.6 V (0.59 mV), so the noise of the channel, not quantization, limits the SNR of the converter. The specification has no noise row.
+
+## Model and control logic
+
+MODEL_PARAGRAPH
 
 ## Layout
 
