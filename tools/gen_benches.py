@@ -23,7 +23,7 @@ SOLVER = ".option method=gear"
 # Benches whose figures hold at a coarser tolerance than [vars] reltol gives, from the
 # convergence study in doc/convergence.md; the spectral records that need it keep reltol.
 COARSE_RELTOL = "1e-3"
-COARSE_BENCHES = {"calibration", "function", "psrr", "trimrange", "crosstalk"}
+COARSE_BENCHES = {"function", "psrr", "trimrange", "crosstalk"}
 
 SIN_BIN = 31
 TONE_BIN = 7
@@ -63,10 +63,9 @@ class Deck:
             body = [f"{SOLVER} reltol={COARSE_RELTOL}" if line == SOLVER else line for line in body]
         body += ["", ".control", "save " + " ".join(self.saves)]
         if any(line.startswith("A") for line in self.lines):
-            # Raise trtol: ngspice drops it to 1 whenever an XSPICE device is present, which
-            # doubles the run time, and the logic here only moves at clock edges. At its
-            # default of 7 two runs stopped on a rising clk edge (doc/failures.md), so 5.
-            body += ["set xtrtol=5"]
+            # Restore trtol: ngspice drops it to 1 whenever an XSPICE device is present, which
+            # doubles the run time, and the logic here only moves at clock edges.
+            body += ["set xtrtol=7"]
         body += self.control
         body += [".endc", ".end", ""]
         return "\n".join(body)

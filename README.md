@@ -13,7 +13,7 @@ muxsampler is a 4:1 analog input multiplexer with a bootstrapped flip-around tra
  rst_n, sel, trim_load, cmp ─[control]─ trim, swap, cal, cal_hold, strobe_en, ch_en ◄──────┘
 ```
 
-While clk is high the selected channel tracks onto plate a of the 1 pF sampling capacitor, with the summing plate x held at 0.3 V. The sample is taken when S_bp opens, before the mux switch opens. While clk is low, S_flip joins plate a to the output and the amplifier forces x back to 0.3 V, so the output equals the input plus the amplifier's trimmed offset. After reset, the control logic runs two successive-approximation searches over the trim code, with the comparator inputs swapped between them, and applies their mean. The datasheet (doc/datasheet.md) gives the ports, the timing and the figures in full.
+While clk is high the selected channel tracks onto plate a of the 1 pF sampling capacitor, with the summing plate x held at 0.3 V. The sample is taken when S_bp opens, before the mux switch opens. While clk is low, S_flip joins plate a to the output and the amplifier forces x back to 0.3 V, so the output equals the input plus the amplifier's trimmed offset. After reset, the control logic runs two successive-approximation searches over the trim code, with the comparator inputs swapped between them, and applies their mean. The datasheet (doc/datasheet.md) gives the ports, the timing and the figures in full. A real-number SystemVerilog model of the whole channel (model/muxsampler.sv) runs the same control logic with parameters from block simulations at each corner, and the control logic is placed and routed with the kit's OpenROAD flow (flow/).
 
 ## Results
 
@@ -55,7 +55,7 @@ The project needs these tools on PATH: `signoff` (the sign-off command, installe
 
 ## Simulation cost
 
-The sfdr, leakage, power, stability, start-up and channel change benches run at reltol 3e-4, the calibration, function, supply rejection, crosstalk and trim range benches at 1e-3, and the agreement bench's transistor record at 3e-5, as the study in doc/convergence.md chose. The channel simulates the amplifier's extraction with its fingers merged, one device for each group of parallel fingers. Magic's extraction has one device a finger (420 in the amplifier against 45 in its schematic). An sfdr run took 1.6 times as much CPU time with it (about 870 s against 550 s at each of ss_cold, ff_cold and tt, `signoff sim signoff/muxsampler.toml sfdr` with eight to ten runs at once), and gave SFDR within 3 dB of the merged netlist: 93.9, 82.4, 78.0, 86.2 and 83.6 dB against 91.0, 83.7, 79.6, 85.1 and 86.8 dB at tt, ss_hot, ss_cold, ff_cold and ff at 85 C. The merged netlist keeps every extracted capacitance. At tt its hold loop has 63.8 degrees of phase margin and 22 fF on inn, against 61.7 degrees and 26 fF with one device a finger (`signoff sim signoff/muxsampler.toml stability --corner tt`). signoff/amp.toml signs the amplifier off on Magic's own extraction.
+The sfdr, calibration, leakage, power, stability, start-up and channel change benches run at reltol 3e-4, the function, supply rejection, crosstalk and trim range benches at 1e-3, and the agreement bench's transistor record at 3e-5, as the study in doc/convergence.md chose. The channel simulates the amplifier's extraction with its fingers merged, one device for each group of parallel fingers. Magic's extraction has one device a finger (420 in the amplifier against 45 in its schematic). An sfdr run took 1.6 times as much CPU time with it (about 870 s against 550 s at each of ss_cold, ff_cold and tt, `signoff sim signoff/muxsampler.toml sfdr` with eight to ten runs at once), and gave SFDR within 3 dB of the merged netlist: 93.9, 82.4, 78.0, 86.2 and 83.6 dB against 91.0, 83.7, 79.6, 85.1 and 86.8 dB at tt, ss_hot, ss_cold, ff_cold and ff at 85 C. The merged netlist keeps every extracted capacitance. At tt its hold loop has 63.8 degrees of phase margin and 22 fF on inn, against 61.7 degrees and 26 fF with one device a finger (`signoff sim signoff/muxsampler.toml stability --corner tt`). signoff/amp.toml signs the amplifier off on Magic's own extraction.
 
 CPU_PLACEHOLDER
 

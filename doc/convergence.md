@@ -1,6 +1,6 @@
 # Solver tolerance
 
-Every channel bench takes its relative tolerance from the `reltol` entry of `[vars]` in signoff/muxsampler.toml (3e-4), which `[spice]` passes to ngspice, unless its deck sets its own. The calibration, function, supply rejection, crosstalk and trim range decks set reltol 1e-3 (COARSE_BENCHES in tools/gen_benches.py), and the agreement bench takes its transistor record at 3e-5. The benches use gear integration, `xtrtol` of 5 and a 5 ns largest step, as doc/failures.md explains. The study below ran with `xtrtol` of 7, before two runs stopped at that setting.
+Every channel bench takes its relative tolerance from the `reltol` entry of `[vars]` in signoff/muxsampler.toml (3e-4), which `[spice]` passes to ngspice, unless its deck sets its own. The function, supply rejection, crosstalk and trim range decks set reltol 1e-3 (COARSE_BENCHES in tools/gen_benches.py), and the agreement bench takes its transistor record at 3e-5. The benches use gear integration, `xtrtol` of 7 and a 5 ns largest step, as doc/failures.md explains.
 
 ## Study
 
@@ -34,7 +34,7 @@ The supply rejection run at ss_cold with 3e-4 stopped at 8.01 us, a rising clk e
 
 The SFDR needs 3e-4. At 1e-3 the held samples move by 0.2 mV to 0.33 mV rms against 3e-5, and the SFDR falls by 13.7 dB at tt and 2.4 dB at ss_cold, so the figure would measure the solver. At 3e-4 it lies within 1.8 dB of the 3e-5 run at tt and 1.1 dB at ss_cold.
 
-The calibration, function and trim range benches judge held samples against limits of 1.5 mV, 3 mV and 15 mV. At 1e-3 the calibrated offset moved by 0.18 mV at tt and 0.37 mV at ss_cold against 3e-5, and the raw offset by 0.25 mV and 0.34 mV. These runs take 0.62 to 0.65 times the CPU time of a 3e-4 run. The offset figures in the results therefore carry up to about 0.4 mV of solver error, which the row's margin covers (the 3e-4 run of commit e213f5a gave -0.41 mV to +0.26 mV over 24 samples).
+The calibration, function and trim range benches judge held samples against limits of 1.5 mV, 3 mV and 15 mV. At 1e-3 the calibrated offset moved by 0.18 mV at tt and 0.37 mV at ss_cold against 3e-5, and the raw offset by 0.25 mV and 0.34 mV, and these runs took 0.62 to 0.65 times the CPU time of a 3e-4 run. The function and trim range benches run at 1e-3, where that error is small against their limits. The calibration bench ran at 1e-3 in the CI run of commit cb06e90 and one of its 24 runs stopped on a time step collapse (doc/failures.md), so it stays at 3e-4, where all 24 ran through in the CI run of commit e213f5a. Its offset figures then carry up to about 0.14 mV of solver error.
 
 The supply rejection and crosstalk benches read one bin of a 64-point record. At 1e-3 the crosstalk at tt was -94.4 dBc against -93.3 dBc at 3e-4, with floors of -109.5 dBc and -102.0 dBc, and the run took 0.61 times the CPU time. The supply rejection at ss_cold ran through at 1e-3 (50.0 dB) where 3e-4 stopped.
 

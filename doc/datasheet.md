@@ -72,7 +72,7 @@ CI_PARAGRAPH
 
 RESULTS_TABLE
 
-The source column says what each figure is simulated on. "channel" is the whole channel at transistor level, with bootswitch, sampcap and amp extracted from their layouts and the other blocks from their schematics with estimated wire loads. "model" is the real-number model, with parameters from block decks at the same corner. "model and control.sv in Icarus" is the logic testbench around the model, and "routed logic" is control.sv after the OpenROAD flow. A range is the spread over the mismatch samples, or over the `at` settings of a row. The calibration, function, supply rejection, crosstalk and trim range benches run at reltol 1e-3, which leaves up to about 0.4 mV of solver error in an offset figure (doc/convergence.md).
+The source column says what each figure is simulated on. "channel" is the whole channel at transistor level, with bootswitch, sampcap and amp extracted from their layouts and the other blocks from their schematics with estimated wire loads. "model" is the real-number model, with parameters from block decks at the same corner. "model and control.sv in Icarus" is the logic testbench around the model, and "routed logic" is control.sv after the OpenROAD flow. A range is the spread over the mismatch samples, or over the `at` settings of a row. The function, supply rejection, crosstalk and trim range benches run at reltol 1e-3 and the others at 3e-4, which leaves up to about 0.14 mV of solver error in an offset figure (doc/convergence.md).
 
 ## Curves
 

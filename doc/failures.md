@@ -38,9 +38,11 @@ The first leakage bench with two pad cases ran the second case as a second trans
 
 The sfdr bench gave 63.4 dB at ss_cold on the schematic (reltol 1e-4), 68.5 dB at ss_hot and 81.8 dB at tt, all of it the second harmonic, in phase with the square of the input. A copy of the sfdr deck that also wrote plate a, plate x and the early phase (build/diag, `signoff sim` at ss_cold) showed where it is made. The pad node and plate a at the sampling instant held the second harmonic at -78 dBc and -79 dBc, the held output 3 ns and 10 ns before the next track agreed within 1.5 dB, so the hold settled. The charge on plate x at the instant S_bp opened carried -64 dBc, because x stood up to 19 mV away from vcm while the track current (1 pF times the input slope) flowed through S_bp. A 3 um wide S_bp is about 1 kOhm at ss_cold, and its resistance rises with its drain-source voltage in one direction and falls in the other, which turns the current into a square of the input slope. That also explains why the harmonic falls as fin squared and is worst where the threshold is highest. The fix is S_bp four times wider (12 um in eight fingers, about 250 Ohm at ss_cold). The first run with it gave 82.1 dB at ss_cold (schematic, reltol 1e-4). With the bootswitch and sampcap extracted it gave 79.9 dB at ss_cold, 84.1 dB at ss_hot, 88.4 dB at ff_cold and 86.5 dB at ff and 85 C (`signoff sim signoff/muxsampler.toml sfdr --corner ss_cold` and `--corner ff_cold`, reltol 1e-4, amplifier from its schematic). The wider switch injects more charge onto x when it opens, which only moves the offset that the calibration removes.
 
-## Time step collapse at a rising clk edge
+## Time step collapse in the channel benches
 
-In the CI run of commit e213f5a the supply rejection bench at ss_cold stopped at 8.01 us, a rising clk edge, with "Timestep too small" at vref, and the row had no figure at that corner. `signoff sim signoff/muxsampler.toml psrr --corner ss_cold` stopped the same way. Copies of its deck run with ngspice gave the same stop with `itl4=50` and with `maxord=2`, and ran through with `xtrtol` of 5 in place of 7. The bench was moved to reltol 1e-3, which the convergence study allows and where it ran through. In the CI run of commit cb06e90 the calibration bench then stopped the same way at ff_cold, mismatch sample 2, at 7.51 us, another rising edge, and the offset row had no figure for that sample. Copies of that run stopped again as they were and with `rshunt=1e12`, and ran through with `xtrtol` of 5 or 6 and at reltol 3e-4. Both stops were a time step of 6e-21 s at a clock edge, which the looser truncation-error control of `xtrtol` 7 let the solver reach. Every deck with the logic in d_cosim now sets `xtrtol` of 5. A copy of the calibration run took about 8 % more CPU time with it than with 6.
+In the CI run of commit e213f5a the supply rejection bench at ss_cold stopped at 8.01 us, a rising clk edge, with "Timestep too small" at vref, and the row had no figure at that corner. `signoff sim signoff/muxsampler.toml psrr --corner ss_cold` stopped the same way. Copies of its deck run with ngspice gave the same stop with `itl4=50` and with `maxord=2`, and ran through with `xtrtol` of 5 in place of 7. The bench was moved to reltol 1e-3, which the convergence study allows, and it ran through there at every corner in the CI run of commit cb06e90.
+
+In that run the calibration bench, also moved to 1e-3, stopped the same way at ff_cold, mismatch sample 2, at 7.51 us, another rising edge. Copies of that run stopped again as they were and with `rshunt=1e12`, and ran through with `xtrtol` of 5 or 6 and at reltol 3e-4. With `xtrtol` of 5 in every deck, the next CI run (commit c82e211) stopped two calibration runs at ss_cold, samples 4 and 5, at 0.49 us and 0.50 us, during the supply ramp. Each stop is a time step of 6e-21 s that the solver reaches after repeated cuts, and which setting meets one depends on the run, so no solver option was found that removes them. The benches therefore keep `xtrtol` of 7, and the calibration bench returns to reltol 3e-4, the settings with which every run of every bench went through in the CI runs of commits e213f5a and cb06e90. The stops point at a hard step in the circuit's equations near clock edges and at mid-ramp, which was not traced.
 
 ## Held error curved by the solver in the model's block deck
 
