@@ -24,7 +24,7 @@ First review
      - The offset budget left out the floor of a SAR search, the temperature drift of the step, clipping by a large comparator offset and the comparator's kick (2.3 mV to 2.9 mV against 1.5 mV).
      - major
      - Unit current from vref across rppd with gm from an rppd constant-gm bias, a half-step cell, a preamplifier ahead of the latch, and ``cal_clip``. The second review corrected the use of the half-step cell (case S2).
-     - ``control_tb`` sweeps comparator offsets of 0, +/-4 and +/-16 mV and requires the residual within half a step or ``cal_clip``. The calibration bench prints ``code_a``, ``code_b``, ``final_code`` and ``residual_mv`` at every corner with 6 samples. The model sweep over +/-25 mV does not exist yet, because the model is not built.
+     - ``control_tb`` sweeps comparator offsets of 0, +/-4 and +/-16 mV and requires the residual within half a step or ``cal_clip``. The calibration bench prints ``code_a``, ``code_b``, ``final_code`` and ``residual_mv`` at every corner with 6 samples. ``make offset-sweep`` calibrates the real-number model over raw offsets of +/-25 mV in tenths of a step at those comparator offsets, with the level-shift memory in the model: 3,915 calibrations, none beyond half a step at its final code without ``cal_clip`` (doc/model.md).
    * - R3
      - A transmission gate as S_flip is 1 kOhm to 4 kOhm near 0.55 V at ss_cold and costs up to 27 degrees of margin at mid-scale only.
      - major
@@ -117,7 +117,7 @@ The landed channel (netlists, control logic, benches and their generator) was re
      - The level-shift capacitor carried the previous trial code into the strobed hold, because control changed the code at a rising edge, one track before that hold. About one search in five slipped a step (worked case: residual -1.02 mV before the other terms).
      - major
      - Every register of control moves at the falling edge. A trial code is applied at the falling edge where the comparator is read, so one ordinary hold with the new code recharges the level-shift capacitor before the track and the strobed hold. Each bit still takes two cycles.
-     - ``control_tb`` adds k (Vos_new - Vos_old) with k = 0.08 to its comparator model and sweeps the offset as before (3,335 calibrations, no failure). The landed control fails 268 of them under the same model. The model's own sweep does not exist yet, because the model is not built.
+     - ``control_tb`` adds k (Vos_new - Vos_old) with k = 0.08 to its comparator model and sweeps the offset as before (3,335 calibrations, no failure). The landed control fails 268 of them under the same model. The real-number model carries the memory through the charge that inn keeps between holds, and ``make offset-sweep`` sweeps it (doc/model.md).
    * - F2
      - The calibration bench read the trimmed output at fixed cycles, so a calibration that ended late would have printed a trial code's offset.
      - major

@@ -19,26 +19,40 @@ While clk is high the selected channel tracks onto plate a of the 1 pF sampling 
 
 Every row of the specification, with its figure at each corner. Only `signoff` decides whether a row is met; this table copies its figures.
 
-The figures come from the CI run of commit fab94f9 (`.ci/run` on a clean clone, which ended SIGNOFF FAIL on one item, the crosstalk row at tt), all from the schematic. tools/results_table.py wrote the table from that run's spec/values.csv. A range is the spread over the mismatch samples, or over the `at` settings of a row. The sfdr rows have no figure because the sfdr bench withholds sfdr_db while the core is simulated from its schematic; the schematic gives sfdr_schematic_db of 85.040 dB at ff_cold, 83.685 dB at ff_cold at 85 C, 63.506 dB at ss_cold, 68.504 dB at ss_hot, 81.898 dB at tt. The crosstalk row is missing from this table: in that run the held records were written in volts with six digits, so the tt run gave 64 equal samples and no figure, and the bin 7 levels of -118 dBc to -131 dBc at the other corners were that rounding. The records are now written in nV, but a run of the crosstalk bench at tt with them still gave 64 equal samples, because meas keeps seven digits (0.1 uV at 0.6 V). The crosstalk row therefore stands in signoff/pending until the held samples are taken at a finer resolution. The rows of the model and the logic bench have no bench yet, and signoff/pending lists them. The rows of the logic flow came after that run, and their figures are given in Layout flow of the control logic.
+The figures come from the CI run of commit 6782d23 (`.ci/run` on a clean clone with an empty HOME), which ended SIGNOFF PASS for all four configurations (amp, bootswitch, muxsampler, sampcap). tools/results_table.py wrote the table from that run's spec/values.csv. A range is the spread over the mismatch samples, or over the `at` settings of a row, which then appear under the corner they start from (sfdr_fast_hot and stability_fast_hot_low run from ff_cold at 85 C). The sfdr row is judged on the extracted core: bootswitch, sampcap and amp come from their layouts, and the sfdr bench withholds sfdr_db when any of them is a schematic.
 
-| Row | Unit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| function_tt | mV | 0.1279 |  |  |  |
-| function | mV | 0.1279 | 0.2909 | 0.2568 | 0.0885 |
-| offset | mV | -0.1972 to 0.05735 | -0.0614 to 0.2124 | -0.3949 to 0.1318 | -0.4062 to 0.1379 |
-| offset_before_trim | mV | -1.593 to 3.346 | -1.051 to 3.763 | 0.143 to 4.086 | -1.636 to 3.209 |
-| calibration_cycles | cycles | 32 | 32 | 32 | 32 |
-| psrr | dB | 46.74 | 45.95 | 49.7 | 47.24 |
-| leakage | nA | 0.02566 to 0.7182 | 0.05115 to 0.08912 | 0.05115 to 0.08912 | 0.3344 to 4.208 |
-| power | mW | 0.7033 |  |  |  |
-| stability | deg | 65.08 | 63.92 | 64.11 | 65.31 |
-| startup | us | 0.932 | 0.9317 | 0.9519 | 0.9354 |
-| trim_range | mV | 20.28 | 22.5 | 22.93 | 18.13 |
-| channel_break | ns | 51.15 | 51.78 | 51.62 | 50.78 |
+| Row | Unit | Source | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| function_tt | mV | channel | 0.1574 |  |  |  |
+| function | mV | channel | 0.1574 | 0.1458 | 0.4815 | 0.2513 |
+| sfdr | dB | channel | 91.03 | 83.74 | 79.57 | 85.06 |
+| offset | mV | channel | -0.03774 to 0.2643 | -0.1262 to 0.2115 | -0.0815 to 0.2 | -0.2095 to 0.185 |
+| offset_before_trim | mV | channel | 0.6615 to 7.952 | -0.1328 to 7.104 | 0.2832 to 8.506 | 2.243 to 9.911 |
+| calibration_cycles | cycles | channel | 32 | 32 | 32 | 32 |
+| psrr | dB | channel | 46.09 | 51.7 | 49.97 | 41.11 |
+| crosstalk | dBc | channel | -94.37 | -92.38 | -81.86 | -82.07 |
+| leakage | nA | channel | 0.1559 to 0.6893 | 0.1342 to 0.1574 | 0.1342 to 0.1574 | 0.6559 to 4.057 |
+| power | mW | channel | 0.704 |  |  |  |
+| stability | deg | channel | 63.76 | 62.54 | 62.6 | 64.04 |
+| startup | us | channel | 0.9323 | 0.932 | 0.9523 | 0.9357 |
+| model_agreement | dB | model against channel | 2.064 |  |  |  |
+| model_sfdr_1024 | dB | model | 94.88 | 79.25 | 77.72 | 91.69 |
+| logic_bench | errors | model and control.sv in Icarus | 0 |  |  |  |
+| logic_reset | outputs | model and control.sv in Icarus | 0 |  |  |  |
+| flow_setup | ns | routed logic | 8.61 |  |  |  |
+| flow_hold | ns | routed logic | 0.13 |  |  |  |
+| flow_violations | violations | routed logic | 0 |  |  |  |
+| trim_range | mV | channel | 20.5 | 22.69 | 23.13 | 18.31 |
+| sfdr_fast_hot | dB | channel |  |  |  | 86.8 |
+| stability_fast_hot_low | deg | channel |  |  |  | 58.76 |
+| channel_break | ns | channel | 51.16 | 51.8 | 51.66 | 50.78 |
+| model_offset | mV | model | 0.2989 |  |  |  |
+
+The source column says what each figure is simulated on: "channel" is the whole channel at transistor level with the drawn blocks extracted and the others from their schematics, "model" the real-number model, and "routed logic" control.sv after the OpenROAD flow. doc/datasheet.md gives the same table with the curves.
 
 ## Commands
 
-The project needs these tools on PATH: `signoff` (the sign-off command, installed on the machine), ngspice 45 with its d_cosim code model and Icarus support (`ivlng`), Icarus Verilog, Magic, Python 3 with NumPy, pytest and the klayout module (`$PYTHON_EXE` names a Python that has it), and for the logic flow OpenROAD, Yosys, KLayout and ORFS in `$FLOW_HOME`. The kit is ihp-sg13g2 under `$PDK_ROOT`. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
+The project needs these tools on PATH: `signoff` (the sign-off command, installed on the machine), ngspice 45 with its d_cosim code model and Icarus support (`ivlng`), Icarus Verilog, Magic, Python 3 with NumPy, pytest and the klayout module (`$PYTHON_EXE` names a Python that has it), with Matplotlib for the datasheet plots (tools/plots.py), and for the logic flow OpenROAD, Yosys, KLayout and ORFS in `$FLOW_HOME`. The kit is ihp-sg13g2 under `$PDK_ROOT`. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -57,7 +71,7 @@ The project needs these tools on PATH: `signoff` (the sign-off command, installe
 
 The sfdr, calibration, leakage, power, stability, start-up and channel change benches run at reltol 3e-4, the function, supply rejection, crosstalk and trim range benches at 1e-3, and the agreement bench's transistor record at 3e-5, as the study in doc/convergence.md chose. The channel simulates the amplifier's extraction with its fingers merged, one device for each group of parallel fingers. Magic's extraction has one device a finger (420 in the amplifier against 45 in its schematic). An sfdr run took 1.6 times as much CPU time with it (about 870 s against 550 s at each of ss_cold, ff_cold and tt, `signoff sim signoff/muxsampler.toml sfdr` with eight to ten runs at once), and gave SFDR within 3 dB of the merged netlist: 93.9, 82.4, 78.0, 86.2 and 83.6 dB against 91.0, 83.7, 79.6, 85.1 and 86.8 dB at tt, ss_hot, ss_cold, ff_cold and ff at 85 C. The merged netlist keeps every extracted capacitance. At tt its hold loop has 63.8 degrees of phase margin and 22 fF on inn, against 61.7 degrees and 26 fF with one device a finger (`signoff sim signoff/muxsampler.toml stability --corner tt`). signoff/amp.toml signs the amplifier off on Magic's own extraction.
 
-CPU_PLACEHOLDER
+The final CI run (commit 6782d23, `.ci/run` on a clean clone with an empty HOME, alone on the 8-core machine) took 2,949 s of wall time, and its sign-off runs took 16,634 s of CPU time (4.6 hours), which `.ci/run` prints. That is over the aim of 3 hours, and on a 2-core machine the sign-off runs alone would take about 140 minutes, past the 120-minute limit. The calibration bench (24 mismatch runs at reltol 3e-4), the crosstalk, sfdr and supply rejection records and the agreement bench's record at 3e-5 take most of it. The convergence study moved four benches to 1e-3; the calibration bench could not follow, because one of its runs stopped there (doc/failures.md).
 
 ## Layout of the repository
 
