@@ -45,14 +45,14 @@ def cell(values):
 def source_of(row):
     """What a row's figure is simulated on."""
     if row == "model_agreement":
-        return "model against channel"
+        return "model against extracted core"
     if row.startswith("model_"):
         return "model"
     if row.startswith("logic_"):
         return "model and control.sv in Icarus"
     if row.startswith("flow_"):
         return "routed logic"
-    return "channel"
+    return "extracted core"
 
 
 def table(figures):

@@ -23,32 +23,32 @@ The figures come from the CI run of commit 6782d23 (`.ci/run` on a clean clone w
 
 | Row | Unit | Source | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| function_tt | mV | channel | 0.1574 |  |  |  |
-| function | mV | channel | 0.1574 | 0.1458 | 0.4815 | 0.2513 |
-| sfdr | dB | channel | 91.03 | 83.74 | 79.57 | 85.06 |
-| offset | mV | channel | -0.03774 to 0.2643 | -0.1262 to 0.2115 | -0.0815 to 0.2 | -0.2095 to 0.185 |
-| offset_before_trim | mV | channel | 0.6615 to 7.952 | -0.1328 to 7.104 | 0.2832 to 8.506 | 2.243 to 9.911 |
-| calibration_cycles | cycles | channel | 32 | 32 | 32 | 32 |
-| psrr | dB | channel | 46.09 | 51.7 | 49.97 | 41.11 |
-| crosstalk | dBc | channel | -94.37 | -92.38 | -81.86 | -82.07 |
-| leakage | nA | channel | 0.1559 to 0.6893 | 0.1342 to 0.1574 | 0.1342 to 0.1574 | 0.6559 to 4.057 |
-| power | mW | channel | 0.704 |  |  |  |
-| stability | deg | channel | 63.76 | 62.54 | 62.6 | 64.04 |
-| startup | us | channel | 0.9323 | 0.932 | 0.9523 | 0.9357 |
-| model_agreement | dB | model against channel | 2.064 |  |  |  |
+| function_tt | mV | extracted core | 0.1574 |  |  |  |
+| function | mV | extracted core | 0.1574 | 0.1458 | 0.4815 | 0.2513 |
+| sfdr | dB | extracted core | 91.03 | 83.74 | 79.57 | 85.06 |
+| offset | mV | extracted core | -0.03774 to 0.2643 | -0.1262 to 0.2115 | -0.0815 to 0.2 | -0.2095 to 0.185 |
+| offset_before_trim | mV | extracted core | 0.6615 to 7.952 | -0.1328 to 7.104 | 0.2832 to 8.506 | 2.243 to 9.911 |
+| calibration_cycles | cycles | extracted core | 32 | 32 | 32 | 32 |
+| psrr | dB | extracted core | 46.09 | 51.7 | 49.97 | 41.11 |
+| crosstalk | dBc | extracted core | -94.37 | -92.38 | -81.86 | -82.07 |
+| leakage | nA | extracted core | 0.1559 to 0.6893 | 0.1342 to 0.1574 | 0.1342 to 0.1574 | 0.6559 to 4.057 |
+| power | mW | extracted core | 0.704 |  |  |  |
+| stability | deg | extracted core | 63.76 | 62.54 | 62.6 | 64.04 |
+| startup | us | extracted core | 0.9323 | 0.932 | 0.9523 | 0.9357 |
+| model_agreement | dB | model against extracted core | 2.064 |  |  |  |
 | model_sfdr_1024 | dB | model | 94.88 | 79.25 | 77.72 | 91.69 |
 | logic_bench | errors | model and control.sv in Icarus | 0 |  |  |  |
 | logic_reset | outputs | model and control.sv in Icarus | 0 |  |  |  |
 | flow_setup | ns | routed logic | 8.61 |  |  |  |
 | flow_hold | ns | routed logic | 0.13 |  |  |  |
 | flow_violations | violations | routed logic | 0 |  |  |  |
-| trim_range | mV | channel | 20.5 | 22.69 | 23.13 | 18.31 |
-| sfdr_fast_hot | dB | channel |  |  |  | 86.8 |
-| stability_fast_hot_low | deg | channel |  |  |  | 58.76 |
-| channel_break | ns | channel | 51.16 | 51.8 | 51.66 | 50.78 |
+| trim_range | mV | extracted core | 20.5 | 22.69 | 23.13 | 18.31 |
+| sfdr_fast_hot | dB | extracted core |  |  |  | 86.8 |
+| stability_fast_hot_low | deg | extracted core |  |  |  | 58.76 |
+| channel_break | ns | extracted core | 51.16 | 51.8 | 51.66 | 50.78 |
 | model_offset | mV | model | 0.2989 |  |  |  |
 
-The source column says what each figure is simulated on: "channel" is the whole channel at transistor level with the drawn blocks extracted and the others from their schematics, "model" the real-number model, and "routed logic" control.sv after the OpenROAD flow. doc/datasheet.md gives the same table with the curves.
+The source column says what each figure is simulated on: "extracted core" is the whole channel at transistor level with the drawn blocks (bootswitch, sampcap, amp) extracted from their layouts and the other blocks from their schematics with estimated wire loads, "model" the real-number model, and "routed logic" control.sv after the OpenROAD flow. doc/datasheet.md gives the same table with the curves.
 
 ## Commands
 

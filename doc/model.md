@@ -10,7 +10,7 @@ The model reads one parameter file when it starts (`Params`, default `model.para
 |---|---|---|
 | r_pad, c_pad, c_in, r_on, c_a, c_s, r_bp | caps.sp, switch.sp | time constant of the track network with the 1 kOhm source, against the input level |
 | c_s, c_x, c_sa, c_inn, c_ls | caps.sp, loop.sp | charge balance of the flip-around hold, the feedback factor and the level-shift memory |
-| a0, f_unity, phase_margin | loop.sp | gain error against out, and the settling pole |
+| a0, f_unity, phase_margin | loop.sp | gain error against out, and the settling pole; phase_margin is read but not used, because the model settles with one pole and the hold has settled for at least 15 time constants when it is read |
 | slew_up, slew_down | held.sp | slewing from the park level |
 | v_os, trim_bit | trim.sp | amplifier offset at mid-scale and the step of each trim bit |
 | v_held | held.sp | held error at DC; what offset and gain leave of it is the charge injection at each level |
