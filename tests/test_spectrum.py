@@ -75,6 +75,18 @@ def test_slightly_incoherent_tone_fails():
         spectrum.sfdr(tone(cycles=31.02), POINTS, SIGNAL_BIN)
 
 
+def test_tone_a_ten_thousandth_of_a_bin_off_fails():
+    # Its leakage into bin 30 sits near -78 dBc, inside the range that the sfdr row judges
+    with pytest.raises(spectrum.RecordError, match="beside the tone"):
+        spectrum.sfdr(tone(cycles=31.0001), POINTS, SIGNAL_BIN)
+
+
+def test_coherent_tone_with_a_spur_beside_it_fails():
+    record = tone() + 1e-4 * np.sin(2.0 * np.pi * 30 * np.arange(POINTS) / POINTS)
+    with pytest.raises(spectrum.RecordError, match="bin 30"):
+        spectrum.sfdr(record, POINTS, SIGNAL_BIN)
+
+
 def test_wrong_bin_fails():
     with pytest.raises(spectrum.RecordError, match="coprime"):
         spectrum.sfdr(tone(cycles=30), POINTS, 30)
@@ -130,11 +142,29 @@ def test_cli_bin_level(tmp_path, ratio, expected):
     assert float(figure["figure_db"]) == pytest.approx(expected, abs=1e-3)
 
 
-@pytest.mark.parametrize("case", ["truncated.txt", "garbled.txt", "empty.txt", "missing.txt"])
-def test_cli_refuses_bad_records(case):
+@pytest.mark.parametrize("case, reason", [
+    ("truncated.txt", "63 samples"),
+    ("garbled.txt", "garbled.txt:41: cannot read"),
+    ("empty.txt", "empty record"),
+    ("missing.txt", "No such file"),
+])
+def test_cli_refuses_bad_records(case, reason):
     result = run_cli("sfdr", str(CASES / case), "--points", "64", "--bin", "31")
     assert result.returncode != 0
     assert "sfdr_db" not in result.stdout
+    assert reason in result.stderr
+
+
+def test_garbled_case_fails_on_its_bad_line_alone(tmp_path):
+    # The same record with the bad line mended gives a figure, so the refusal above is that line's
+    lines = (CASES / "garbled.txt").read_text().splitlines()
+    assert len(lines) == POINTS
+    lines[40] = f"{0.6 + 0.3 * math.sin(2.0 * math.pi * 31 * 40 / POINTS):.6f}"
+    mended = tmp_path / "mended.txt"
+    mended.write_text("\n".join(lines) + "\n")
+    result = run_cli("sfdr", str(mended), "--points", "64", "--bin", "31")
+    assert result.returncode == 0, result.stderr
+    assert "sfdr_db = " in result.stdout
 
 
 # Withhold SFDR while the core is simulated from its schematic

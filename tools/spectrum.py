@@ -74,6 +74,12 @@ def sfdr(samples, points, signal_bin):
     spurs[signal_bin] = 0.0
     spur_bin = int(np.argmax(spurs))
     spur = spurs[spur_bin]
+
+    # Refuse leakage taken for a spur: below 50 dB the guard above lets a tone a little off its
+    # bin through, and no harmonic below the 30th folds next to the tone.
+    if spur > 0.0 and abs(spur_bin - signal_bin) == 1:
+        raise RecordError(f"tone is not coherent with the record: the largest spur is in bin {spur_bin}, "
+                          "beside the tone")
     if spur <= 0.0:
         return math.inf, float(signal), spur_bin
     return 20.0 * math.log10(signal / spur), float(signal), spur_bin
