@@ -81,13 +81,15 @@ flow:
 blocks:
 	$(PYTHON) tools/run_blocks.py
 
-# Extract the amplifier and merge its fingers for the channel benches
-.PHONY: extracted
-extracted: build/extracted/amp.merged.spice
+# Extract the drawn blocks with fingers and merge them for the channel benches
+MERGED := amp bootswitch
 
-build/extracted/amp.merged.spice: build/gds/amp.gds
-	signoff extract signoff/amp.toml amp
-	$(PYTHON) tools/merge_fingers.py build/extracted/amp.spice $@
+.PHONY: extracted
+extracted: $(MERGED:%=build/extracted/%.merged.spice)
+
+build/extracted/%.merged.spice: build/gds/%.gds tools/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
 
 # Pictures of the drawn blocks for the datasheet
 .PHONY: pictures

@@ -16,7 +16,6 @@ FINGERS = [
     "X0 d g s b sg13_lv_pmos ad=0.38p pd=2.38u as=0.68p ps=4.68u w=2u l=0.5u pre_layout=0",
     "X1 s g d b sg13_lv_pmos ad=0.38p pd=2.38u as=0.2p ps=1.5u w=2u l=0.5u pre_layout=0",
     "X2 d g2 s b sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=1u l=0.5u pre_layout=0",
-    "X3 d g s b sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=1u l=0.3u pre_layout=0",
     "Cw0 d s 1e-15",
     "X4 d s cap_cmim l=10u w=10u",
     ".ends amp",
@@ -30,7 +29,7 @@ def parameters(line):
 def test_fingers_of_both_orientations_merge_with_summed_junctions():
     merged = merge_fingers.merge(FINGERS)
     devices = [line for line in merged if line.startswith("X") and "mos" in line]
-    assert len(devices) == 3
+    assert len(devices) == 2
     first = parameters(devices[0])
     assert devices[0].split()[:6] == ["X0", "d", "g", "s", "b", "sg13_lv_pmos"]
     assert first["ng"] == "2"
@@ -41,10 +40,21 @@ def test_fingers_of_both_orientations_merge_with_summed_junctions():
     assert float(first["pd"].rstrip("u")) == pytest.approx(2.38 + 1.5)
 
 
-def test_other_gate_or_length_stays_apart():
+def test_other_gate_stays_apart():
     merged = merge_fingers.merge(FINGERS)
-    assert any(line.startswith("X2 d g2 s b") for line in merged)
-    assert any(line.startswith("X3 d g s b") and "l=0.3u" in line for line in merged)
+    assert any(line.startswith("X2 d g2 s b") and "w=1u" in line for line in merged)
+
+
+@pytest.mark.parametrize("finger, differ", [
+    ("X3 d g s b sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=1u l=0.5u pre_layout=0", "w"),
+    ("X3 s g d b sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=2u l=0.3u pre_layout=0", "l"),
+    ("X3 d g s b sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=2u l=0.5u pre_layout=1", "pre_layout"),
+])
+def test_parallel_fingers_that_differ_are_refused(finger, differ):
+    # A finger of another width among equal ones, in either order, must not be averaged in
+    for lines in (FINGERS[:3] + [finger], FINGERS[:2] + [finger] + FINGERS[2:3]):
+        with pytest.raises(merge_fingers.NetlistError, match=f"differs in {differ}"):
+            merge_fingers.merge(lines)
 
 
 def test_capacitors_and_order_are_kept():

@@ -8,6 +8,7 @@ import sys
 MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)$")
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 VALUE = re.compile(r"^([-+0-9.eE]+)([fpnum]?)$")
+JUNCTION = ("ad", "as", "pd", "ps")
 
 
 class NetlistError(ValueError):
@@ -45,13 +46,20 @@ def merge(lines):
         # Swap drain and source so both orientations of a finger fall into one group
         swapped = source < drain
         first, second = (source, drain) if swapped else (drain, source)
-        key = (first, gate, second, bulk, model, number(params["l"]))
+        key = (first, gate, second, bulk, model)
+        shape = {k: (number(v) if k in ("w", "l") else v) for k, v in params.items() if k not in JUNCTION}
         if key not in groups:
             groups[key] = {"name": name, "w": 0.0, "ng": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0,
-                           "l": params["l"], "rest": {k: v for k, v in params.items()
-                                                       if k not in ("w", "l", "ad", "as", "pd", "ps")}}
+                           "l": params["l"], "shape": shape,
+                           "rest": {k: v for k, v in params.items() if k not in ("w", "l") + JUNCTION}}
             out.append(key)
         group = groups[key]
+
+        # Refuse parallel fingers that differ in anything but their count: merging would
+        # average their widths or lengths into a device that was never drawn.
+        if shape != group["shape"]:
+            differ = sorted(k for k in set(shape) | set(group["shape"]) if shape.get(k) != group["shape"].get(k))
+            raise NetlistError(f"{name} is parallel to {group['name']} but differs in {', '.join(differ)}")
         group["w"] += number(params["w"])
         group["ng"] += 1
         drain_side, source_side = ("as", "ps"), ("ad", "pd")
@@ -68,7 +76,7 @@ def merge(lines):
             text.append(entry)
             continue
         group = groups[entry]
-        first, gate, second, bulk, model, _ = entry
+        first, gate, second, bulk, model = entry
         rest = " ".join(f"{k}={v}" for k, v in group["rest"].items())
         text.append(f"{group['name']} {first} {gate} {second} {bulk} {model} w={group['w'] * 1e6:.6g}u "
                     f"l={group['l']} ng={group['ng']} ad={group['ad'] * 1e12:.6g}p as={group['as'] * 1e12:.6g}p "
