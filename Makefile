@@ -39,8 +39,8 @@ offset-sweep: rtl
 	@status=0; $(PYTHON) tools/model_bench.py logic --tenths --dir build/model/sweep >build/model/sweep.log 2>&1 || status=$$?; \
 	  grep -v '^FAIL' build/model/sweep.log; grep -c '^FAIL' build/model/sweep.log || true; exit $$status
 
-# Main job: the whole channel at the typical corner
-main: rtl
+# Main job: the whole channel at the typical corner, with the drawn blocks it simulates
+main: rtl layout extracted
 	signoff sim signoff/muxsampler.toml function --corner tt
 
 # Every check of every configuration, as CI runs it
