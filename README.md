@@ -83,8 +83,8 @@ The final CI run (commit 6782d23, `.ci/run` on a clean clone with an empty HOME,
 | model/ | the real-number SystemVerilog model of the channel and its record testbench |
 | flow/ | the ORFS configuration, timing constraints and run script of the control logic |
 | benches/ | ngspice decks written by tools/gen_benches.py, block decks in benches/blocks, and the decks that give the model its parameters in benches/model |
-| tools/ | the bench generator, the spectrum measurement, the layout rule check, the finger merge, the convergence study, the cycle-cost run, the flow report reader, the model's parameter writer and benches, and the datasheet plots |
-| tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| tools/ | the bench generator, the spectrum measurement, the layout rule check, the centroid and dummy check of the matched groups, the finger merge, the convergence study, the cycle-cost run, the flow report reader, the model's parameter writer and benches, and the datasheet plots |
+| tests/ | pytest tests, with their inputs in tests/cases/ (among them the planted layout bugs of the matching test) and the planted faults in tests/faults/ |
 | signoff/ | the channel's configuration, one configuration for each drawn block, the copy of the specification's limits, and the pending list |
 | doc/ | datasheet, design review table, design failure notes, block figures, convergence study, model, logic flow, plots and layout pictures |
 
