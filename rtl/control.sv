@@ -19,7 +19,9 @@ module control (
     output logic [6:0] trim_out
 );
 
-  localparam int SettleCycles = 8;
+  // Four cycles: the bias has run for the 5 us that reset must last, and the held output is
+  // steady from the second track. The rest covers the comparator's enable step.
+  localparam int SettleCycles = 4;
 
   typedef enum logic [1:0] {
     Settle,

@@ -95,7 +95,7 @@ module control_tb;
       if (ch_en !== 4'd0) fail("a channel is enabled during calibration");
     end
     runs++;
-    if (cycles > 33) fail($sformatf("calibration took %0d cycles", cycles));
+    if (cycles > 29) fail($sformatf("calibration took %0d cycles", cycles));
     @(negedge clk);
     #1 check_known("after calibration");
     if (cal !== 1'b0) fail("cal still high after calibration");
@@ -118,7 +118,7 @@ module control_tb;
     #1 check_known("at reset");
     reset_and_release();
     strobes = 0;
-    repeat (8) @(posedge clk);
+    repeat (5) @(posedge clk);
     #1 if (strobes != 0) fail("strobe before the first search");
 
     // Sweep the offset in tenths of a step

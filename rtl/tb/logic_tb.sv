@@ -106,7 +106,7 @@ module logic_tb;
       if (dut.ch_en !== 4'd0) fail("a channel is enabled during calibration");
     end
     calibrations++;
-    if (cycles > 33) fail($sformatf("calibration took %0d cycles", cycles));
+    if (cycles > 29) fail($sformatf("calibration took %0d cycles", cycles));
     @(negedge clk);
     #1 if (dut.cal !== 1'b0) fail("cal still high after calibration");
 
@@ -158,7 +158,7 @@ module logic_tb;
     #1 count_unknown("in reset, clock running");
     if (strobes != 0) fail("comparator strobed in reset");
     #(Period * 0.3) rst_n = 1'b1;
-    repeat (8) @(negedge clk);
+    repeat (5) @(negedge clk);
     #1 if (strobes != 0) fail("comparator strobed before the first search");
     count_unknown("after reset");
     $display("logic_tb: reset test done, %0d unknown outputs", unknown_outputs);
