@@ -12,6 +12,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import gen_benches  # noqa: E402
 import spectrum  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -23,6 +24,8 @@ CASES = [("sfdr", "tt"), ("sfdr", "ss_cold"), ("calibration", "tt"), ("calibrati
 # Benches too long to repeat at 3e-5, compared between the two coarser tolerances alone
 SCREENS = [("psrr", "ss_cold"), ("crosstalk", "tt")]
 SCREEN_TOLERANCES = ["3e-4", "1e-3"]
+FLOOR_POST = ("python3 tools/spectrum.py bin floor.txt --points 64 --bin 7 --scale 1e-9 --reference 0.3 "
+              "--ratio level --name floor_dbc")
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
@@ -38,13 +41,18 @@ def study_config():
     if len(benches) != 4:
         raise StudyError("signoff/muxsampler.toml: sfdr, calibration, psrr and crosstalk benches not found")
 
-    # Drop a deck's own tolerance, so that -D reltol sets it
+    # Drop a deck's own tolerance, so that -D reltol sets it. The crosstalk bench also takes a
+    # floor record with the aggressor at DC, which states the simulator's floor.
     decks = STUDY / "decks"
     decks.mkdir(parents=True, exist_ok=True)
     studied = []
     for bench in benches:
         deck = re.search(r'^deck = "(\S+)"$', bench, re.MULTILINE).group(1)
-        text = re.sub(r"^(\.option method=gear) reltol=\S+$", r"\1", (ROOT / deck).read_text(), flags=re.MULTILINE)
+        text = (ROOT / deck).read_text()
+        if "crosstalk" in deck:
+            text = gen_benches.crosstalk_deck(floor=True).text()
+            bench = bench.replace('--name crosstalk_dbc"', '--name crosstalk_dbc && ' + FLOOR_POST + '"')
+        text = re.sub(r"^(\.option method=gear) reltol=\S+$", r"\1", text, flags=re.MULTILINE)
         copy = decks / pathlib.Path(deck).name
         copy.write_text(text)
         studied.append(bench.replace(f'deck = "{deck}"', f'deck = "{copy.relative_to(ROOT)}"'))

@@ -225,7 +225,7 @@ FUNCTION_PADS = [0.35, 0.5, 0.7, 0.85]
 def function_deck(name="function", title="function bench", power=False):
     deck = Deck(name, title)
     release = fall(1) + 20
-    done = 33                      # cycles of rst_n release to cal_done, one spare
+    done = CAL_DONE_FALL           # cycles of rst_n release to cal_done, one spare
     first = done + 2               # first track with ch_en from sel
     sel_events = [(rise(first - 1 + 2 * channel_index) + 25, channel_index) for channel_index in range(1, 4)]
     channel(deck, rst_release=release, sel_events=sel_events,
@@ -273,7 +273,12 @@ def power_deck():
     return deck
 
 
-def spectral_deck(name, title, pads, ripple=None, settle=8, floor_after=None):
+# Cycles between trim_load and the first held sample of a record. From the fourth cycle on, the held
+# samples of the sfdr bench at ss_cold equal those 64 cycles later within 11 uV (doc/convergence.md).
+RECORD_SETTLE = 3
+
+
+def spectral_deck(name, title, pads, ripple=None, settle=RECORD_SETTLE, floor_after=None):
     """64 held samples after trim_load; with floor_after, 64 more from that cycle on, written to floor.txt."""
     deck = Deck(name, title)
     release = fall(0) + 20
@@ -298,12 +303,17 @@ def sfdr_deck():
 def psrr_deck():
     frequency = TONE_BIN / POINTS / (PERIOD * 1e-9)
     return spectral_deck("psrr", "supply rejection bench", ["DC 0.6"] * 4,
-                         ripple=f"SIN(0 0.05 {frequency:.6g} 0 0 0)", settle=3)
+                         ripple=f"SIN(0 0.05 {frequency:.6g} 0 0 0)")
 
 
-def crosstalk_deck():
+def crosstalk_deck(floor=False):
+    """The crosstalk record; with floor, a second record with the aggressor at DC, for the study alone."""
     frequency = TONE_BIN / POINTS / (PERIOD * 1e-9)
-    settle = 3
+    tone = f"SIN(0.6 0.3 {frequency:.6g} 0 0 0)"
+    if not floor:
+        return spectral_deck("crosstalk", "crosstalk bench", ["DC 0.6", tone, "DC 0.6", "DC 0.6"])
+
+    settle = RECORD_SETTLE
     last = sample_time(3 + settle + POINTS - 1)
 
     # Cancel the tone at its first zero crossing after the last held sample with a second
@@ -311,7 +321,6 @@ def crosstalk_deck():
     half_period = 0.5e9 / frequency
     silence = math.ceil((last + 5.0) / half_period) * half_period
     phase = (180.0 + 360.0 * frequency * silence * 1e-9) % 360.0
-    tone = f"SIN(0.6 0.3 {frequency:.6g} 0 0 0)"
     cancel = f"SIN(0 0.3 {frequency:.6g} {silence:.6f}n 0 {phase:.6f})"
     floor_after = math.ceil((silence - rise(0)) / PERIOD) + settle
     pads = ["DC 0.6", [tone, cancel], "DC 0.6", "DC 0.6"]
@@ -319,8 +328,9 @@ def crosstalk_deck():
 
 
 # Calibration: from the power-up, then held samples of pad0
-CAL_DONE_FALL = 33               # falling edge that raises cal_done, counted as fall()
+SETTLE_FALLS = 4                 # falling edges of the settle after the release of rst_n
 SEARCH_FALLS = 12                # falling edges of one search
+CAL_DONE_FALL = 1 + SETTLE_FALLS + 2 * SEARCH_FALLS  # falling edge that raises cal_done, counted as fall()
 
 
 def calibration_deck():
@@ -331,7 +341,7 @@ def calibration_deck():
     # The run ends just after the planned samples. Every later instant comes from the measured
     # cal_done edge, so a calibration that ends late pushes its samples past the end and the
     # measures fail instead of reading a trial code's offset.
-    raw_cycle = 8
+    raw_cycle = SETTLE_FALLS       # the last hold of the settle, before the first strobe
     planned = [CAL_DONE_FALL + 2, CAL_DONE_FALL + 3]
     stop = sample_time(planned[-1]) + 2
     deck.control.insert(0, f"tran {STEP:g}n {stop:g}n")
