@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 
+import gen_benches
 import spectrum
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -22,9 +23,10 @@ TYPICAL_PARAMS = ROOT / "tests" / "cases" / "model" / "tt.params"
 # channel benches' 3e-4 and even 1e-4 still move the record (doc/convergence.md).
 AGREEMENT_RELTOL = "3e-5"
 
-# The sfdr bench's clock rises first at 6010 ns and the model's at 50 ns
-TIME_SHIFT_NS = 5960.0
-FIRST_SAMPLE_NS = 1247.0
+# The sfdr bench's clock rises first at 6010 ns and the model's at 50 ns; the model's record
+# starts at the sfdr bench's first held sample
+TIME_SHIFT_NS = gen_benches.FIRST_EDGE - 50.0
+FIRST_SAMPLE_NS = gen_benches.sample_time(3 + gen_benches.RECORD_SETTLE) - TIME_SHIFT_NS
 
 
 class BenchError(RuntimeError):

@@ -31,7 +31,7 @@ The sampling capacitor, the bootstrapped switches and the amplifier are drawn, a
 | held output | settled for the last few nanoseconds of hold; the benches read it 3 ns before the next rising clk edge |
 | sel[1:0] | registered at the falling clk edge; takes effect at the next track |
 | rst_n | low for at least 5 us after vdd reaches 1.08 V; the benches release it 20 ns after a falling clk edge |
-| calibration | cal_done rises at the 32nd falling clk edge after rst_n rises |
+| calibration | cal_done rises at the 28th falling clk edge after rst_n rises |
 | trim_load | sampled at the first falling edge after rst_n rises; trim_in applies and cal_done rises there |
 
 ## Operation
@@ -59,12 +59,12 @@ You must hold rst_n low for at least 5 us after vdd reaches 1.08 V, so that the 
 
 | State | Cycles | What happens |
 |---|---|---|
-| settle | 8 | S_cal tracks vref, trim at mid-scale (code 64), the comparator is powered |
+| settle | 4 | S_cal tracks vref, trim at mid-scale (code 64), the comparator is powered |
 | search A | 12 | SAR over the six-bit code, two cycles a bit, comparator inputs straight |
 | search B | 12 | the same with the comparator inputs swapped |
 | run | | trim = A + B + 1 in half steps, cal_done high, channel from sel |
 
-Every register of control moves at the falling edge of clk. In each bit the trial code is applied at a falling edge, so an ordinary hold with the new code recharges the level-shift capacitor before the next track. At the following falling edge control asserts cal_hold, the next track is skipped, and the comparator is strobed at the rising edge in the middle of the long hold. Control reads the decision at the next falling edge and applies the next trial code there. cal_done rises at the 32nd falling edge after the release of rst_n, and the first channel track follows two cycles later. With trim_load high at release, trim_in is applied at the first falling edge and cal_done rises with it.
+Every register of control moves at the falling edge of clk. In each bit the trial code is applied at a falling edge, so an ordinary hold with the new code recharges the level-shift capacitor before the next track. At the following falling edge control asserts cal_hold, the next track is skipped, and the comparator is strobed at the rising edge in the middle of the long hold. Control reads the decision at the next falling edge and applies the next trial code there. cal_done rises at the 28th falling edge after the release of rst_n, and the first channel track follows two cycles later. With trim_load high at release, trim_in is applied at the first falling edge and cal_done rises with it.
 
 ## Electrical characteristics
 
