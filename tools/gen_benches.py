@@ -478,16 +478,14 @@ def devices(cell):
     return found
 
 
-# Start-up: supply ramp from zero, then the operating point
+# Start-up: supply ramp from zero with every node at rest. The whole channel has no DC operating
+# point at ss_cold (its capacitor plates float), so the bias's own operating point comes from its
+# block deck, benches/blocks/bias.sp.
 def startup_deck():
     deck = Deck("startup", "start-up bench")
-    ramp = f"DC {{vdd}} PWL(0 0 {RAMP_US:g}u {{vdd}})"
-    channel(deck, supply=ramp, clock_start=20000.0, rst_release=20000.0, pads=["DC 0.6"] * 4, logic=False)
+    channel(deck, clock_start=20000.0, rst_release=20000.0, pads=["DC 0.6"] * 4, logic=False)
     end = 10000.0
     deck.control += [
-        "op",
-        f"let op_ibias_ua = abs({BIAS_PROBE}) * 1e6",
-        'echo "op_ibias_ua = $&op_ibias_ua"',
         f"tran 2n {end:g}n uic",
         f"meas tran final find {BIAS_PROBE} at={end:g}n",
         "* last time the current is 5 % away from its final value, from either side",

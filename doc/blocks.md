@@ -43,6 +43,7 @@ Print each figure from the control section with `echo "name = $&vector"`. The ru
 | trimdac_codes | trimdac, amp, bias | amplifier in a loop gain of two through equal rppd halves, all 128 codes | tt, ss_hot, ss_cold, ff_cold |
 | comparator | comparator, bias | 1 mV decisions of both signs, straight and swapped, from 200 Ohm and 2 pF, and a second comparator on a 2 pF node held through 100 MOhm for the kick | tt, ss_hot, ss_cold, ff_cold |
 | clkgen | clkgen | 10 MHz clock, channel change 0.5 ns after a falling edge, cal, two skipped tracks (one with a strobe) and their release | tt, ss_hot, ss_cold, ff_cold |
+| bias | bias | operating point, then a 1 ms supply ramp from rest, with 0.2 pF on vbp and 0.5 pF on vbn | tt, ss_cold, ss_bcs_cold, ff_wcs_cold, ff_cold |
 | noise | pad_esd, bootswitch (mux and S_flip), sampcap, th_switches, amp, bias, trimdac at code 64 | switch gates held by DC levels in a track copy and a hold copy of the channel, `.noise` from 1 kHz to 100 GHz with the input and the held output at 0.3, 0.6 and 0.9 V | tt, ss_hot, ss_cold, ff_cold |
 
 ## Results
@@ -190,6 +191,21 @@ The comparator takes its tail bias from the bias block, whose reference current 
 | `calt_after_v` | S_cal gate after release (V) | clkgen | 5.9e-08 | 9.0e-08 | 1.3e-09 | 5.4e-08 | 0 |
 | `i_avg_ua` | supply current at 10 MHz (uA) | clkgen | 9.71 | 8.82 | 8.77 | 10.7 |  |
 
+### bias
+
+The bias alone converges to its biased operating point at every corner of its deck, the cold crossings among them, and a supply ramped from zero over 1 ms starts it once vdd passes about 0.4 V to 0.51 V. The figures come from `python3 tools/run_blocks.py bias --corners tt ss_cold ss_bcs_cold ff_wcs_cold ff_cold`. The zero-current state that the startup bench once printed at ss_cold is a state of the whole channel, whose operating point does not converge there.
+
+| Figure | Meaning | Deck | tt | ss_cold | ss_bcs_cold | ff_wcs_cold | ff_cold |
+|---|---|---|---:|---:|---:|---:|---:|
+| `op_ibias_ua` | reference current at the operating point (uA) | bias | 10.2 | 6.08 | 7.75 | 9.10 | 11.5 |
+| `op_vbn_v` | vbn at the operating point (V) | bias | 0.497 | 0.506 | 0.529 | 0.433 | 0.458 |
+| `ramp_final_ua` | reference current at the end of the ramp (uA) | bias | 10.2 | 6.08 | 7.75 | 9.10 | 11.5 |
+| `ramp_1ua_us` | time of the ramp when the current passes 1 uA (us) | bias | 345 | 475 | 472 | 306 | 304 |
+| `ramp_1ua_vdd_v` | vdd when the current passes 1 uA (V) | bias | 0.414 | 0.513 | 0.510 | 0.404 | 0.401 |
+| `ramp_settled_us` | last time the current is 5 % from its final value (us) | bias | 935 | 955 | 955 | 939 | 939 |
+
+The current follows the supply to the end of the ramp, which sets `ramp_settled_us`.
+
 ## Noise
 
 The noise of one held sample is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The `noise` deck holds the channel in each phase with DC levels on the switch gates and integrates the noise spectrum of each phase from 1 kHz to 100 GHz.
@@ -334,7 +350,7 @@ The budgets are those of the design, as in the results above. A blank cell is a 
 |---|---|---|---:|---:|---:|---:|---|
 | `startup_us` | start-up from the supply ramp to within 5% (us) | startup | 0.952 | 0.918 | 0.953 | 0.935 | under 2 (row: 5) |
 | `ibias_ua` | bias reference current (uA) | startup | 6.08 | 13.1 | 7.75 | 9.10 |  |
-| `op_ibias_ua` | bias current at the operating point (uA) | startup | 1.4e-09 | 13.1 | 1.2e-08 | 9.10 |  |
+| `op_ibias_ua` | bias current at the operating point of the whole channel, before that figure left the startup bench (uA) | startup | 1.4e-09 | 13.1 | 1.2e-08 | 9.10 |  |
 
 ### trimdac at the crossings
 
@@ -391,7 +407,7 @@ These figures miss their budget at a crossing:
 The misses below stand in the pending list.
 
 - The peak kick of the comparator is 0.249 mV at ff_hot_low (0.251 mV with swapped inputs) against 0.1 mV, measured on a floating node. The net kick is 13 uV. The kick is -0.25 mV at the rising strobe edge and +0.20 mV at the falling one, and decays within about 20 ns. The likely cause is the cascodes of the preamplifier, whose gates are on vdd. At 1.08 V and 85 C their sources sit at 0.54 V and the tail at 0.38 V, so the input pair has 0.16 V across it (0.49 V at ff_cold). At the strobe the cascode source then moves 14 mV for a 40 mV step at the preamplifier output, against 6 mV for 71 mV at ff_cold, and the step reaches inp through the input devices.
-- At ss_cold and ss_bcs_cold the operating point of the startup bench is the zero-current state of the bias (`op_ibias_ua` of 1.4e-09 uA and 1.2e-08 uA), so the operating point of the bias is not unique at slow corners. The supply ramp starts the bias within 0.953 us at every crossing.
+- At ss_cold and ss_bcs_cold the operating point of the startup bench held the bias at nearly zero current (`op_ibias_ua` of 1.4e-09 uA and 1.2e-08 uA). That is the whole channel's operating point, which does not converge there: gmin and source stepping fail on the floating capacitor plates, and the transient operating point that ngspice falls back to stops short of the biased state. The bias deck above converges to 6.08 uA and 7.75 uA at those corners, so the startup bench no longer prints that figure. The supply ramp starts the bias within 0.953 us at every crossing.
 - The trim step is 0.268 mV at ff_wcs_cold and 0.380 mV at ss_bcs_cold against 0.3 mV. The span stays above 15 mV each way, by 1.9 mV at ff_wcs_cold.
 - The off capacitance at vin of the bootstrapped switch is 17.8 fF to 18.4 fF against 15 fF, as at the locked corners.
 - At ff_wcs_cold with a 0.9 V input, gate to bulk reaches 2.06 V, gate to source or drain 1.34 V and drain to source 1.35 V, against 1.32 V. The worst-case boost capacitor lifts the gate 0.03 V higher than at ff_cold.
