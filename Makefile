@@ -53,6 +53,8 @@ signoff: rtl layout extracted
 	times > build/signoff.times; \
 	awk 'NR == 2 { split($$1, user, "m"); split($$2, kernel, "m"); \
 	  printf "== signoff CPU time %.0f s\n", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2] }' build/signoff.times; \
+	echo "== time of each bench, its runs' first to last write"; \
+	$(PYTHON) tools/bench_cpu.py $(CONFIGS:signoff/%.toml=build/signoff/%) || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 ci: check-benches test rules signoff
