@@ -142,12 +142,94 @@ def table():
     return "\n".join(rows)
 
 
+# Settle study: how soon the held output is steady after the clock starts and after trim_load
+SETTLE = STUDY / "settle"
+SETTLE_CORNERS = ["tt", "ss_cold"]
+CAL_HOLDS = range(0, 9)
+RECORD_EARLY = range(3, 11)
+
+
+def settle_decks():
+    """The calibration deck with the held output of each early hold, and the sfdr deck with its
+    early held samples against the same phase of the tone 64 cycles later."""
+    calibration = gen_benches.calibration_deck()
+    for cycle in CAL_HOLDS:
+        calibration.control += [f"meas tran hold{cycle} find dout at={gen_benches.sample_time(cycle):g}n",
+                                f"let hold{cycle}_uv = hold{cycle} * 1e6",
+                                f'echo "hold{cycle}_uv = $&hold{cycle}_uv"']
+    sfdr = gen_benches.sfdr_deck()
+    stop = gen_benches.sample_time(RECORD_EARLY[-1] + gen_benches.POINTS) + 2
+    sfdr.control = [f"tran {gen_benches.STEP:g}n {stop:g}n" if line.startswith("tran ") else line
+                    for line in sfdr.control]
+    for cycle in RECORD_EARLY:
+        sfdr.control += [f"meas tran early{cycle} find dout at={gen_benches.sample_time(cycle):g}n",
+                         f"meas tran late{cycle} find dout at={gen_benches.sample_time(cycle + gen_benches.POINTS):g}n",
+                         f"let early{cycle}_uv = (early{cycle} - late{cycle}) * 1e6",
+                         f'echo "early{cycle}_uv = $&early{cycle}_uv"']
+    SETTLE.mkdir(parents=True, exist_ok=True)
+    head = (ROOT / "signoff" / "muxsampler.toml").read_text().split("[[bench]]", 1)[0]
+    benches = []
+    for deck in (calibration, sfdr):
+        path = SETTLE / f"{deck.name}.sp"
+        path.write_text(deck.text())
+        benches.append(f'[[bench]]\nname = "{deck.name}"\ndeck = "{path.relative_to(ROOT)}"\n')
+    config = SETTLE / "settle.toml"
+    config.write_text(head + "".join(benches))
+    return config
+
+
+def settle_run(jobs):
+    config = settle_decks()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(run_settle_one, config, bench, corner)
+                   for bench in ("calibration", "sfdr") for corner in SETTLE_CORNERS]
+        for future in concurrent.futures.as_completed(futures):
+            print("study: finished %s %s, exit %d" % future.result(), flush=True)
+
+
+def run_settle_one(config, bench, corner):
+    out = SETTLE / f"{bench}_{corner}"
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0", "--out", str(out)]
+    print("study: " + " ".join(command), flush=True)
+    with open(f"{out}.log", "w") as log:
+        status = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
+    return bench, corner, status
+
+
+def settle_table():
+    values = {}
+    for bench in ("calibration", "sfdr"):
+        for corner in SETTLE_CORNERS:
+            logs = sorted((SETTLE / f"{bench}_{corner}" / "spec" / bench).glob(f"{corner}/run.log"))
+            if not logs:
+                raise StudyError(f"no settle run of {bench} at {corner}")
+            values[bench, corner] = {name: float(value) for name, value in FIGURE.findall(logs[0].read_text())
+                                     if re.fullmatch(r"[-+0-9.eE]+", value)}
+    rows = ["| Hold after the clock starts | " + " | ".join(f"{corner}, out - vref (uV)" for corner in SETTLE_CORNERS)
+            + " |", "|---:|" + "---:|" * len(SETTLE_CORNERS)]
+    for cycle in CAL_HOLDS:
+        rows.append(f"| {cycle} | " + " | ".join(f"{values['calibration', corner][f'hold{cycle}_uv']:.1f}"
+                                                for corner in SETTLE_CORNERS) + " |")
+    rows += ["", "| Held sample after trim_load | " + " | ".join(
+        f"{corner}, against 64 cycles later (uV)" for corner in SETTLE_CORNERS) + " |",
+        "|---:|" + "---:|" * len(SETTLE_CORNERS)]
+    for cycle in RECORD_EARLY:
+        rows.append(f"| {cycle} | " + " | ".join(f"{values['sfdr', corner][f'early{cycle}_uv']:.1f}"
+                                                for corner in SETTLE_CORNERS) + " |")
+    return "\n".join(rows)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="solver tolerance study of the sfdr and calibration benches")
-    parser.add_argument("action", choices=["run", "table"])
+    parser = argparse.ArgumentParser(description="solver tolerance and settle study of the channel benches")
+    parser.add_argument("action", choices=["run", "table", "settle", "settle-table"])
     parser.add_argument("-j", "--jobs", type=int, default=4)
     args = parser.parse_args(argv)
     try:
+        if args.action == "settle":
+            settle_run(args.jobs)
+        if args.action in ("settle", "settle-table"):
+            print(settle_table())
+            return 0
         if args.action == "run":
             run(args.jobs)
         print(table())
