@@ -165,30 +165,34 @@ The comparator takes its tail bias from the bias block, whose reference current 
 
 | Figure | Meaning | Deck | tt | ss_hot | ss_cold | ff_cold | Budget |
 |---|---|---|---:|---:|---:|---:|---|
-| `gap_bp_trk_ns` | early phase off to trk off (ns) | clkgen | 0.938 | 1.44 | 1.26 | 0.628 | 0.5 or more |
-| `gap_trk_hold_ns` | trk off to hold on (ns) | clkgen | 1.14 | 1.79 | 1.64 | 0.747 | 0.5 or more |
-| `gap_en_hold_ns` | channel gate off to hold on (ns) | clkgen | 1.03 | 1.61 | 1.46 | 0.677 | 0.5 or more |
-| `gap_hold_bp_ns` | hold off to early phase on (ns) | clkgen | 1.05 | 1.64 | 1.49 | 0.691 | 0.5 or more |
-| `gap_hold_trk_ns` | hold off to trk on (ns) | clkgen | 1.96 | 3.02 | 2.68 | 1.31 | 0.5 or more |
-| `gap_hold_en_ns` | hold off to channel gate on (ns) | clkgen | 2.12 | 3.29 | 2.94 | 1.42 | 0.5 or more |
-| `delay_clk_bp_ns` | falling clk to early phase off (ns) | clkgen | 0.315 | 0.505 | 0.502 | 0.208 |  |
-| `delay_clk_hold_ns` | falling clk to hold on (ns) | clkgen | 2.51 | 3.89 | 3.56 | 1.66 |  |
-| `delay_clk_trk_ns` | rising clk to trk on (ns) | clkgen | 2.50 | 3.89 | 3.55 | 1.66 |  |
-| `en1_early_v` | en1 before the next track (V) | clkgen | 4.1e-04 | 3.0e-04 | 2.9e-04 | 5.5e-04 | 0 |
-| `en0_en1_overlap_v` | lower of en0 and en1, at its peak (V) | clkgen | 1.7e-04 | 1.5e-04 | 1.3e-04 | 2.3e-04 | 0 |
+| `gap_bp_trk_ns` | early phase off to trk off (ns) | clkgen | 0.984 | 1.60 | 1.35 | 0.630 | 0.5 or more |
+| `gap_trk_hold_ns` | trk off to hold on (ns) | clkgen | 1.48 | 2.51 | 1.97 | 0.913 | 0.5 or more |
+| `gap_en_hold_ns` | channel gate off to hold on (ns) | clkgen | 1.12 | 1.95 | 1.45 | 0.672 | 0.5 or more |
+| `gap_hold_bp_ns` | hold off to early phase on (ns) | clkgen | 1.04 | 1.76 | 1.37 | 0.647 | 0.5 or more |
+| `gap_hold_trk_ns` | hold off to trk on (ns) | clkgen | 1.31 | 2.23 | 1.80 | 0.807 | 0.5 or more |
+| `gap_hold_en_ns` | hold off to channel gate on (ns) | clkgen | 1.52 | 2.57 | 2.14 | 0.942 | 0.5 or more |
+| `delay_clk_bp_ns` | falling clk to early phase off (ns) | clkgen | 0.102 | 0.166 | 0.169 | 0.065 |  |
+| `delay_clk_hold_ns` | falling clk to hold on (ns) | clkgen | 2.72 | 4.55 | 3.74 | 1.70 |  |
+| `delay_clk_trk_ns` | rising clk to trk on (ns) | clkgen | 1.72 | 2.90 | 2.47 | 1.06 |  |
+| `en1_early_v` | en1 before the next track (V) | clkgen | 2.9e-05 | 2.4e-05 | 2.4e-05 | 3.7e-05 | 0 |
+| `en0_en1_overlap_v` | lower of en0 and en1, at its peak (V) | clkgen | 9.3e-05 | 6.9e-05 | 6.5e-05 | 1.3e-04 | 0 |
 | `en1_on_v` | en1 in the next track (V) | clkgen | 1.20 | 1.08 | 1.08 | 1.32 | vdd |
-| `calt_early_v` | S_cal gate before its track (V) | clkgen | 3.1e-04 | 2.4e-04 | 2.3e-04 | 3.8e-04 | 0 |
-| `en1_during_cal_v` | en1 while calibrating (V) | clkgen | 1.7e-04 | 1.3e-04 | 1.3e-04 | 2.3e-04 | 0 |
+| `calt_early_v` | S_cal gate before its track (V) | clkgen | 0.0012 | 9.0e-04 | 0.0010 | 0.0016 | 0 |
+| `en1_during_cal_v` | en1 while calibrating (V) | clkgen | 5.1e-06 | 3.9e-06 | 4.3e-06 | 6.6e-06 | 0 |
 | `calt_on_v` | S_cal gate in its track (V) | clkgen | 1.20 | 1.08 | 1.08 | 1.32 | vdd |
-| `trk_skipped_v` | trk in a skipped track, with strobe (V) | clkgen | 6.2e-08 | 9.1e-08 | 1.7e-09 | 6.1e-08 | 0 |
+| `trk_skipped_v` | trk in a skipped track, with strobe (V) | clkgen | 7.9e-05 | 5.9e-05 | 5.9e-05 | 1.1e-04 | 0 |
 | `hold_skipped_min_v` | hold through the skipped track (V) | clkgen | 1.20 | 1.08 | 1.08 | 1.32 | vdd |
-| `trk_skipped2_v` | trk in a skipped track, no strobe (V) | clkgen | 2.2e-05 | 2.1e-05 | 1.7e-05 | 3.0e-05 | 0 |
-| `strobe_width_ns` | strobe width (ns) | clkgen | 50.0 | 49.9 | 49.9 | 50.0 |  |
-| `strobe_idle_v` | strobe while strobe_en is low (V) | clkgen | 0.0011 | 8.3e-04 | 8.6e-04 | 0.0014 | 0 |
+| `trk_skipped2_v` | trk in a skipped track, no strobe (V) | clkgen | 0.0011 | 8.2e-04 | 6.7e-04 | 0.0013 | 0 |
+| `strobe_width_ns` | strobe width (ns) | clkgen | 50.0 | 50.0 | 49.9 | 50.0 |  |
+| `strobe_idle_v` | strobe while strobe_en is low (V) | clkgen | 0.0077 | 0.0062 | 0.0058 | 0.010 | 0 |
 | `trk_after_v` | trk after cal and skip are released (V) | clkgen | 1.20 | 1.08 | 1.08 | 1.32 | vdd |
 | `en1_after_v` | en1 after release (V) | clkgen | 1.20 | 1.08 | 1.08 | 1.32 | vdd |
-| `calt_after_v` | S_cal gate after release (V) | clkgen | 5.9e-08 | 9.0e-08 | 1.3e-09 | 5.4e-08 | 0 |
-| `i_avg_ua` | supply current at 10 MHz (uA) | clkgen | 9.71 | 8.82 | 8.77 | 10.7 |  |
+| `calt_after_v` | S_cal gate after release (V) | clkgen | 2.3e-06 | 3.9e-06 | 2.3e-06 | 1.6e-06 | 0 |
+| `i_avg_ua` | supply current at 10 MHz (uA) | clkgen | 5.69 | 5.25 | 5.18 | 6.17 |  |
+
+clkgen is built from 108 sg13_lv transistors in hand-written gates, in place of 51 standard cells with 310 transistors, which cuts the CPU time of a function run at tt from 186 s to 64 s. Each non-overlap gap comes from one long, narrow device that slows a single edge. The pull-up of late_b holds trk and the channel gates on behind bp, the pull-down of hold_start_b holds hold off behind trk_b, and the pull-down of early_b holds bp off behind hold_b. The channel gates end one stage after trk_b, so `gap_en_hold_ns` is the smallest gap before hold. The gaps are smallest at ff_cold and up to three times as large at ss_hot, where hold starts 4.6 ns after the falling clk edge. Every latch is a transmission gate with a weak inverter fed back, so it keeps its state however long the clock stops. An idle strobe moves by up to 10 mV at ff_cold, charge from the series stack of the strobe gate, far below the threshold of the comparator's strobe buffer.
+
+The figures in this table come from `python3 tools/run_blocks.py clkgen`.
 
 ## Noise
 
@@ -366,21 +370,29 @@ The budgets are those of the design, as in the results above. A blank cell is a 
 
 | Figure | Meaning | Deck | ss_cold | ff_hot_low | ss_bcs_cold | ff_wcs_cold | Budget |
 |---|---|---|---:|---:|---:|---:|---|
-| `break_ns` | old channel's gate off to the new one's on (ns) | channel | 51.6 | 51.2 |  |  | 0.5 or more |
-| `gap_bp_trk_ns` | early phase off to trk off (ns) | clkgen | 1.26 | 1.02 | 1.26 | 0.631 | 0.5 or more |
-| `gap_trk_hold_ns` | trk off to hold on (ns) | clkgen | 1.64 | 1.19 | 1.60 | 0.765 | 0.5 or more |
-| `gap_en_hold_ns` | channel gate off to hold on (ns) | clkgen | 1.46 | 1.08 | 1.44 | 0.687 | 0.5 or more |
-| `gap_hold_bp_ns` | hold off to early phase on (ns) | clkgen | 1.49 | 1.11 | 1.46 | 0.701 | 0.5 or more |
-| `gap_hold_trk_ns` | hold off to trk on (ns) | clkgen | 2.68 | 2.11 | 2.65 | 1.32 | 0.5 or more |
-| `gap_hold_en_ns` | hold off to channel gate on (ns) | clkgen | 2.94 | 2.27 | 2.89 | 1.43 | 0.5 or more |
-| `delay_clk_hold_ns` | falling clk to hold on (ns) | clkgen | 3.56 | 2.64 | 3.53 | 1.68 |  |
-| `en0_en1_overlap_v` | lower of en0 and en1, at its peak (V) | clkgen | 1.3e-04 | 1.8e-04 | 1.4e-04 | 2.1e-04 | 0 |
-| `trk_skipped_v` | trk in a skipped track, with strobe (V) | clkgen | 1.7e-09 | 4.7e-06 | 1.7e-09 | 6.1e-08 | 0 |
-| `strobe_idle_v` | strobe while strobe_en is low (V) | clkgen | 8.6e-04 | 0.00114 | 8.7e-04 | 0.00140 | 0 |
+| `break_ns` | old channel's gate off to the new one's on (ns) | channel | 50.2 | 50.2 |  |  | 0.5 or more |
+| `gap_bp_trk_ns` | early phase off to trk off (ns) | clkgen | 1.35 | 1.05 | 1.25 | 0.673 | 0.5 or more |
+| `gap_trk_hold_ns` | trk off to hold on (ns) | clkgen | 1.97 | 1.59 | 1.84 | 0.967 | 0.5 or more |
+| `gap_en_hold_ns` | channel gate off to hold on (ns) | clkgen | 1.45 | 1.21 | 1.34 | 0.720 | 0.5 or more |
+| `gap_hold_bp_ns` | hold off to early phase on (ns) | clkgen | 1.37 | 1.14 | 1.29 | 0.680 | 0.5 or more |
+| `gap_hold_trk_ns` | hold off to trk on (ns) | clkgen | 1.80 | 1.41 | 1.69 | 0.854 | 0.5 or more |
+| `gap_hold_en_ns` | hold off to channel gate on (ns) | clkgen | 2.14 | 1.61 | 2.00 | 0.998 | 0.5 or more |
+| `delay_clk_hold_ns` | falling clk to hold on (ns) | clkgen | 3.74 | 2.89 | 3.49 | 1.81 |  |
+| `en0_en1_overlap_v` | lower of en0 and en1, at its peak (V) | clkgen | 6.5e-05 | 1.0e-04 | 7.5e-05 | 1.1e-04 | 0 |
+| `trk_skipped_v` | trk in a skipped track, with strobe (V) | clkgen | 5.9e-05 | 9.3e-05 | 7.4e-05 | 8.3e-05 | 0 |
+| `strobe_idle_v` | strobe while strobe_en is low (V) | clkgen | 0.0058 | 0.0087 | 0.0060 | 0.0099 | 0 |
 | `en1_after_v` | en1 after release (V) | clkgen | 1.08 | 1.08 | 1.08 | 1.32 | vdd |
-| `i_avg_ua` | supply current at 10 MHz (uA) | clkgen | 8.77 | 9.08 | 8.11 | 11.5 |  |
+| `i_avg_ua` | supply current at 10 MHz (uA) | clkgen | 5.18 | 5.44 | 4.51 | 6.98 |  |
 
 The bias reference current at each crossing is in the `ibias_ua` row of the bias table, and `track_hold` and `trimdac_codes` print the same value. The channel change (`break_ns`) was run only where `signoff sim` reaches.
+
+The clkgen rows and `break_ns` come from the transistor-level clkgen of 108 devices described above, not from the netlists of commit 3e1198f. These commands made them:
+
+```
+python3 tools/run_blocks.py clkgen --corners ss_cold ff_hot_low ss_bcs_cold ff_wcs_cold --jobs 1 --build build/blocks/crossings_clkgen
+signoff sim signoff/muxsampler.toml channel --corner ss_cold
+signoff sim signoff/muxsampler.toml channel --corner ff_cold --at temp=85 --at vdd=1.08
+```
 
 ### Budgets missed at the crossings
 
