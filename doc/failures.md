@@ -6,6 +6,10 @@ Each note gives what failed, its cause and the fix. The figures come from block 
 
 The first clkgen used one sg13g2_dlygate4sd3_1 for each non-overlap delay. At ff_cold (1.32 V, -40 C) the gap from the early phase to the end of track was 0.35 ns, and the gap from hold falling to the early phase rising was 0.31 ns, against the 0.5 ns that bottom-plate sampling needs. The cause is that the delay cell is only about 0.3 ns at the fast corner. The fix is two delay cells in series on each delayed path. The smallest gap is then 0.54 ns at ff_cold and 1.24 ns at ss_hot.
 
+## Channel gate gap in the transistor-level clkgen
+
+The first sizing of the transistor-level clkgen gave 0.06 ns from the channel gate turning off to hold turning on at ff_cold, 0.36 ns from trk, and 0.25 ns from hold turning off to bp turning on, against 0.5 ns. Its long devices were 0.3 um wide and 1 um long. The hold gate waits for trk_b, but the channel gates end one stage later, behind their own 50 fF loads, so the hold delay must cover that stage as well. The fix is long devices of 0.15 um width, 1.8 um in the hold gate and 2.2 um in the early-phase gate, sized against the channel gate rather than trk. The smallest gap is then 0.63 ns at ff_cold. The same first run left 28 mV on an idle strobe at ff_cold, because the clk_b device sat next to the output in the series stack of the strobe gate. With the armed_b device next to the output it is 10 mV.
+
 ## Bootstrapped switch bottom plate below ground
 
 In the first bootswitch the boost capacitor's bottom plate was released from ground at turn-on before the input device had pulled it up, and the charge on the gate pulled it to about -0.5 V. That forward-biased the junction and put 1.8 V across the gate of the kick device. The fix is a stacked pair gated by en that lifts the bottom plate at turn-on. The lowest bottom-plate voltage is then -11 mV at ff_cold.
