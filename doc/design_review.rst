@@ -148,3 +148,73 @@ The landed channel (netlists, control logic, benches and their generator) was re
      - major
      - reltol 3e-4 from the study in doc/convergence.md, constant logic inputs from DC sources into the d_cosim bridge, and ``make signoff`` prints the CPU time of its runs.
      - The study's table in doc/convergence.md and the CPU time that CI prints.
+
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+The channel with bootswitch, sampcap and amp drawn, the real-number model, control.sv with its testbenches and the routed logic were read against the specification, with short runs of the bias alone, the noise deck, the amplifier on capacitance-only and resistance-and-capacitance extractions, the kit's antenna deck, two mutants of control.sv and the model with its track terms switched off one at a time. Entries marked open are not fixed yet, and the part stands in the pending list where it is a figure or a cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - The amplifier's folding sinks are placed ABABAB and its top mirror ABAB, and every NMOS source returns on one 0.32 um Metal3 track with its pin at one end. On a resistance extraction the drawn amplifier has -3.48 mV of offset at tt against -1.48 mV for its schematic, and the layout's share drifts by 0.5 mV over temperature.
+     - major
+     - Open. The amplifier is redrawn with common-centroid sinks and mirror, dummies, a separate output return and sized straps.
+     - The matching test of the drawn blocks (``tests/test_matching.py``) reads each GDS, extracts its devices and compares the centroids of the A and B units of every matched group and the dummies at the ends of its row. The amplifier's input pair passes. Its sinks and mirror stand as listed misses (strict expected failures) and in the pending list as ``amp-common-centroid``. Planted patches that swap two units of the input pair and drop a dummy fail the test.
+   * - G2
+     - Wire resistance in the amplifier's output path costs 4 to 6 degrees of phase margin (54.0 degrees at ff, 85 C and 1.08 V).
+     - major
+     - Open, with G1: a wide out bus from the output devices to the Miller capacitor and the pin.
+     - None yet. The resistance-and-capacitance run of the redrawn amplifier is not made.
+   * - G3
+     - The input-referred noise of a held sample is 231 to 286 uV rms (estimate from ``.noise``), and no row catches it.
+     - major
+     - Open.
+     - None yet. The noise deck runs outside sign-off.
+   * - G4
+     - The bootswitch stress row judged gate to bulk, and an input at the supply puts 1.68 V to 1.72 V across the gate pull-down cascode at ff_wcs_cold.
+     - major
+     - Open.
+     - The pending row ``bootswitch-stress`` still states gate to bulk.
+   * - G5
+     - The pending row on the bias blamed a zero-current state of the bias that does not exist. The bias alone converges at ss_cold; the whole channel's operating point does not.
+     - minor
+     - The row now names what fails (``channel-operating-point-ss-cold``). The startup bench no longer prints the channel's unconverged operating point.
+     - The block deck ``bias``: operating point and a 1 ms supply ramp at tt, ss_cold, ss_bcs_cold, ff_wcs_cold and ff_cold (6.08 uA at ss_cold, started by vdd of 0.4 V to 0.51 V; doc/blocks.md, section bias).
+   * - G6
+     - The model agrees with the transistors at tt by a cancellation of its two track terms, and is 6.6 dB optimistic at ff_cold.
+     - major
+     - Open.
+     - None yet.
+   * - G7
+     - The reset test can't see an unknown channel enable, because the decoder turns an unknown run_q or sel_q into 0000.
+     - major
+     - Open.
+     - None yet.
+   * - G8
+     - rst_n is released asynchronously with no synchroniser, and the flow's recovery check is replaced by a max-delay bound.
+     - major
+     - Open.
+     - None yet.
+   * - G9
+     - The spectrum tool accepted a tone 1e-4 bins off its bin and reported its leakage as a 77.9 dB spur, and the garbled test record failed on its length before its bad line was read.
+     - minor
+     - The tool refuses a record whose largest spur lies in a bin beside the tone. No harmonic below the 30th folds there at 31/64 of fs.
+     - ``tests/test_spectrum.py``: a tone 1e-4 bins off fails, a coherent tone with a spur beside it fails, and ``garbled.txt`` is a 64-line record with one bad line that fails on that line, while the same record mended gives a figure.
+   * - G10
+     - The datasheet is a verification summary, not an integration document.
+     - minor
+     - Open.
+     - None yet.
+   * - G11
+     - CI took 4.6 to 5.0 hours of CPU, so a 2-core machine would not land it within 120 minutes.
+     - major
+     - FILL
+     - FILL
