@@ -53,6 +53,8 @@ Xload_kick cmp_kick_b cmp_kick vdd 0 sg13g2_inv_1
 .control
 save v(vdd) v(strobe_decide) v(cmp_decide) v(inp_kick) i(vmeter)
 + v(xdecide.pa) v(xdecide.pb) v(xdecide.da) v(xdecide.db)
++ v(xdecide.a_inp_n) v(xdecide.a_inp_p) v(xdecide.a_inm_n) v(xdecide.a_inm_p)
++ v(xdecide.b_inp_n) v(xdecide.b_inp_p) v(xdecide.b_inm_n) v(xdecide.b_inm_p)
 tran 0.05n 1600n
 let half = v(vdd)[0] / 2
 
@@ -82,6 +84,43 @@ meas tran diff_150 find preamp_diff at=1149.9n
 meas tran in_50 find preamp_in at=349.9n
 let preamp_gain = diff_50 / in_50
 let settle_error_uv = (diff_150 - diff_50) / preamp_gain * 1e6
+
+* Time the break before make of each input gate change
+* A gate's drive is the larger of its NMOS gate and vdd minus its PMOS gate. The gap runs
+* from the drive of the gate turning off falling through half to that of the other rising.
+let vsupply = v(vdd)[0]
+let a_inp_nd = v(xdecide.a_inp_n)
+let a_inp_pd = vsupply - v(xdecide.a_inp_p)
+let a_inp_drive = 0.5 * (a_inp_nd + a_inp_pd + abs(a_inp_nd - a_inp_pd))
+let a_inm_nd = v(xdecide.a_inm_n)
+let a_inm_pd = vsupply - v(xdecide.a_inm_p)
+let a_inm_drive = 0.5 * (a_inm_nd + a_inm_pd + abs(a_inm_nd - a_inm_pd))
+let b_inp_nd = v(xdecide.b_inp_n)
+let b_inp_pd = vsupply - v(xdecide.b_inp_p)
+let b_inp_drive = 0.5 * (b_inp_nd + b_inp_pd + abs(b_inp_nd - b_inp_pd))
+let b_inm_nd = v(xdecide.b_inm_n)
+let b_inm_pd = vsupply - v(xdecide.b_inm_p)
+let b_inm_drive = 0.5 * (b_inm_nd + b_inm_pd + abs(b_inm_nd - b_inm_pd))
+meas tran enable_off when a_inm_drive=$&half fall=1 td=15n
+meas tran enable_on when a_inp_drive=$&half rise=1 td=15n
+meas tran swap_a_off when a_inp_drive=$&half fall=1 td=615n
+meas tran swap_a_on when a_inm_drive=$&half rise=1 td=615n
+meas tran swap_b_off when b_inm_drive=$&half fall=1 td=615n
+meas tran swap_b_on when b_inp_drive=$&half rise=1 td=615n
+meas tran unswap_a_off when a_inm_drive=$&half fall=1 td=955n
+meas tran unswap_a_on when a_inp_drive=$&half rise=1 td=955n
+meas tran unswap_b_off when b_inp_drive=$&half fall=1 td=955n
+meas tran unswap_b_on when b_inm_drive=$&half rise=1 td=955n
+meas tran disable_off when a_inp_drive=$&half fall=1 td=1205n
+meas tran disable_on when a_inm_drive=$&half rise=1 td=1205n
+let gap = vector(6)
+let gap[0] = enable_on - enable_off
+let gap[1] = swap_a_on - swap_a_off
+let gap[2] = swap_b_on - swap_b_off
+let gap[3] = unswap_a_on - unswap_a_off
+let gap[4] = unswap_b_on - unswap_b_off
+let gap[5] = disable_on - disable_off
+let bbm_gap_ns = vecmin(gap) * 1e9
 
 * Average the supply current enabled and idle
 meas tran i_enabled avg i(vmeter) from=200n to=1000n
@@ -116,6 +155,7 @@ let enable_kick_uv = (enable_after - enable_before) * 1e3
 let swap_kick_uv = (swap_after - swap_before) * 1e3
 
 echo "wrong_decisions = $&wrong"
+echo "bbm_gap_ns = $&bbm_gap_ns"
 echo "delay_max_ns = $&delay_max_ns"
 echo "preamp_gain = $&preamp_gain"
 echo "settle_error_uv = $&settle_error_uv"
