@@ -42,6 +42,7 @@ Print each figure from the control section with `echo "name = $&vector"`. The ru
 | track_hold | pad_esd, bootswitch (mux and S_flip), sampcap, th_switches, amp, bias, trimdac at code 64 | three cycles from 1 kOhm with the last hold stretched to 450 ns, the second cycle tracking vref through S_cal | tt, ss_hot, ss_cold, ff_cold |
 | trimdac_codes | trimdac, amp, bias | amplifier in a loop gain of two through equal rppd halves, all 128 codes | tt, ss_hot, ss_cold, ff_cold |
 | comparator | comparator, bias | 1 mV decisions of both signs, straight and swapped, from 200 Ohm and 2 pF, and a second comparator on a 2 pF node held through 100 MOhm for the kick | tt, ss_hot, ss_cold, ff_cold |
+| comparator_decision | comparator, bias | the decisions of the comparator deck alone, for the decision time row of the drawn comparator | tt, ss_hot, ss_cold, ff_cold |
 | clkgen | clkgen | 10 MHz clock, channel change 0.5 ns after a falling edge, cal, two skipped tracks (one with a strobe) and their release | tt, ss_hot, ss_cold, ff_cold |
 | noise | pad_esd, bootswitch (mux and S_flip), sampcap, th_switches, amp, bias, trimdac at code 64 | switch gates held by DC levels in a track copy and a hold copy of the channel, `.noise` from 1 kHz to 100 GHz with the input and the held output at 0.3, 0.6 and 0.9 V | tt, ss_hot, ss_cold, ff_cold |
 
@@ -147,17 +148,24 @@ The offset is read as out/2 minus 0.3 V, with the amplifier in a loop gain of tw
 | Figure | Meaning | Deck | tt | ss_hot | ss_cold | ff_cold | Budget |
 |---|---|---|---:|---:|---:|---:|---|
 | `wrong_decisions` | wrong decisions of five at 1 mV | comparator | 0 | 0 | 0 | 0 | 0 |
-| `delay_max_ns` | largest strobe to cmp delay (ns) | comparator | 0.686 | 1.10 | 1.07 | 0.442 | under 20 at ss_cold |
+| `bbm_gap_ns` | shortest break between the two input gates of a side (ns) | comparator | 0.102 | 0.166 | 0.167 | 0.0683 | more than 0 |
+| `delay_max_ns` | largest strobe to cmp delay (ns) | comparator | 0.605 | 0.977 | 0.947 | 0.388 | under 20 at ss_cold |
 | `preamp_gain` | preamplifier gain | comparator | 6.33 | 5.06 | 5.71 | 8.19 |  |
-| `settle_error_uv` | preamplifier settling error at 50 ns, input-referred (uV) | comparator | 0.516 | 5.06 | 1.85 | 0.026 |  |
-| `i_enabled_ua` | supply current, enabled and strobed (uA) | comparator | 48.1 | 41.0 | 27.8 | 55.2 |  |
-| `i_idle_ua` | supply current, idle and strobed (uA) | comparator | 1.12 | 0.960 | 0.745 | 1.32 |  |
-| `kick_peak_mv` | peak kick on a floating 2 pF (mV) | comparator | 0.061 | 0.039 | 0.014 | 0.098 | under 0.1 |
-| `kick_net_uv` | net kick per strobe (uV) | comparator | 7.65 | 7.58 | 4.76 | 23.7 | under 100 |
-| `kick_peak_swapped_mv` | peak kick, inputs swapped (mV) | comparator | 0.064 | 0.04 | 0.014 | 0.104 | under 0.1 |
-| `kick_net_swapped_uv` | net kick, inputs swapped (uV) | comparator | 6.85 | 7.23 | 4.26 | 22.6 | under 100 |
-| `enable_kick_uv` | step on the floating 2 pF when enabled (uV) | comparator | -8546 | -9227 | -8110 | -7523 |  |
-| `swap_kick_uv` | step on the floating 2 pF when swapped (uV) | comparator | 1117 | 525 | 782 | 1236 |  |
+| `settle_error_uv` | preamplifier settling error at 50 ns, input-referred (uV) | comparator | 0.516 | 5.05 | 1.84 | 0.0260 |  |
+| `i_enabled_ua` | supply current, enabled and strobed (uA) | comparator | 47.9 | 40.8 | 27.7 | 55.0 |  |
+| `i_idle_ua` | supply current, idle and strobed (uA) | comparator | 1.05 | 0.900 | 0.689 | 1.25 |  |
+| `kick_peak_mv` | peak kick on a floating 2 pF (mV) | comparator | 0.0612 | 0.0393 | 0.0138 | 0.0985 | under 0.1 |
+| `kick_net_uv` | net kick per strobe (uV) | comparator | 7.73 | 7.93 | 4.88 | 24.0 | under 100 |
+| `kick_peak_swapped_mv` | peak kick, inputs swapped (mV) | comparator | 0.0619 | 0.0393 | 0.0137 | 0.0999 | under 0.1 |
+| `kick_net_swapped_uv` | net kick, inputs swapped (uV) | comparator | 7.45 | 7.91 | 4.58 | 23.7 | under 100 |
+| `enable_kick_uv` | step on the floating 2 pF when enabled (uV) | comparator | -8659 | -9386 | -8303 | -7485 |  |
+| `swap_kick_uv` | step on the floating 2 pF when swapped (uV) | comparator | 381 | 19.1 | 461 | 238 |  |
+
+These figures come from `python3 tools/run_blocks.py comparator` on the schematic with hand-written gates (91 transistors), which replaced the standard cells of the input selection, strobe buffer, set-reset latch and output buffer (109 transistors in all). The preamplifier and the StrongARM latch are unchanged, so the gain, the settling and the enabled current are those of the earlier netlist. The strobe now passes two inverters in place of four, which takes about 0.1 ns off the delay.
+
+The break is timed at enable, at both swaps and at disable. A gate's drive is the larger of its NMOS gate voltage and vdd minus its PMOS gate voltage, and the break runs from the drive of the gate that turns off falling through half the supply to the drive of the other gate rising through it. A pass device with its channel near 0.6 V stops conducting before its drive falls to half the supply and starts only after it has risen past it, so a positive break means that inp and inm are never joined. The standard-cell netlist gave 0.081 ns at ff_cold in the same deck.
+
+Each side turns its inm gate on PMOS first and its inp gate NMOS first. With the opposite assignment the peak kick at ff_cold was 0.110 mV (Design failures, section Kick from the order of the input gates). The order also makes the step on out at a swap 1.7 to 27 times smaller than with the standard cells, which gave 1117 uV at tt.
 
 The comparator takes its tail bias from the bias block, whose reference current falls to 6.1 uA at ss_cold, so the enabled current and the preamplifier gain are lower than with a fixed 10 uA. The kick figures are measured on a floating 2 pF, where out is in the circuit held by the amplifier. The steps when the comparator is enabled or its inputs are swapped are charge moved onto out and must be restored by the amplifier before the next strobe.
 
@@ -224,7 +232,6 @@ These figures miss their budget in the runs above:
 - The bootstrapped switch holds no device within 1.32 V at ff_cold with a 0.9 V input. Gate to bulk reaches 2.03 V on XMs, XMin1 and XMin2, and gate to source or drain 1.34 V and drain to source 1.35 V from supply overshoot. Every gate to channel voltage stays under the 1.65 V limit of the process.
 - The off capacitance at vin of the bootstrapped switch is 17.8 fF to 18.8 fF against 15 fF. The vout side, on plate a, meets it.
 - The trim step is not the same at every corner: 0.285 mV at ff_cold and 0.361 mV at ss_cold against 0.3 mV. The span stays above 15 mV each way.
-- The peak kick of the comparator with swapped inputs is 0.104 mV at ff_cold against 0.1 mV, measured on a floating node. The net kick is 23 uV.
 
 The block benches leave these checks to the channel benches or do not make them: mismatch, the rail clamp on a supply ramp and a discharge, the on-resistance and capacitance of S_bp, S_sum and the level shift in th_switches, the start-up of the bias and the stability of the hold loop. Only `bootswitch_off` and `pad_esd` run at ff_hot.
 

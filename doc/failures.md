@@ -47,3 +47,7 @@ In that run the calibration bench, also moved to 1e-3, stopped the same way at f
 ## Held error curved by the solver in the model's block deck
 
 The first model bench at tt gave a model SFDR of 87.2 dB, all of it the second harmonic, against 91.0 dB for the channel. Its held-error table came from held.sp at the channel benches' reltol 3e-4, one cycle a level, and curved by 27 uV over the range, which alone makes -86.7 dBc. With three cycles a level at reltol 1e-5 the curvature is 12 uV and the model gives 94.9 dB.
+
+## Kick from the order of the input gates
+
+The first comparator with hand-written gates turned the inp gate of a side on PMOS first, through a NAND3, and its inm gate NMOS first, through an AOI21. Its peak kick at ff_cold was 0.110 mV straight and 0.119 mV swapped, against 0.098 mV and 0.104 mV with the standard cells, and the step on out at a swap grew from 1236 uV to 1532 uV. Strobe buffers and the set-reset latch as standard cells in the same netlist gave the same kick, and the earlier selection logic alone brought it back. The cause is the charge that the pass devices inject as they switch. The step on the floating node at enable was -4982 uV against -7523 uV, so the node started each strobe from another level, and the kick of this preamplifier depends on that level. The fix turns the inm gate on PMOS first through an OAI21 and the inp gate NMOS first through a NOR3, with the same break before make. The peak kick is then 0.0985 mV straight and 0.0999 mV swapped at ff_cold, and the swap step 238 uV.
