@@ -59,7 +59,7 @@ ci: check-benches test rules signoff
 
 # Draw the layouts in Magic from the kit's device generators
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := sampcap bootswitch amp
+LAYOUTS := sampcap bootswitch amp comparator
 
 .PHONY: layout
 layout: $(LAYOUTS:%=build/gds/%.gds)
@@ -81,13 +81,17 @@ flow:
 blocks:
 	$(PYTHON) tools/run_blocks.py
 
-# Extract the amplifier and merge its fingers for the channel benches
+# Extract the amplifier and the comparator and merge their fingers for the channel benches
 .PHONY: extracted
-extracted: build/extracted/amp.merged.spice
+extracted: build/extracted/amp.merged.spice build/extracted/comparator.merged.spice
 
 build/extracted/amp.merged.spice: build/gds/amp.gds
 	signoff extract signoff/amp.toml amp
 	$(PYTHON) tools/merge_fingers.py build/extracted/amp.spice $@
+
+build/extracted/comparator.merged.spice: build/gds/comparator.gds
+	signoff extract signoff/comparator.toml comparator
+	$(PYTHON) tools/merge_fingers.py build/extracted/comparator.spice $@
 
 # Pictures of the drawn blocks for the datasheet
 .PHONY: pictures

@@ -130,12 +130,4 @@ XMsr_qb_p2 qb q sr_qb_s vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ; unit NOR2
 XMout_n cmp qb vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ; output stage of a buf_2
 XMout_p cmp qb vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ; output stage of a buf_2
 
-* wire loads
-Xw_pa pa vss cparasitic c=4f
-Xw_pb pb vss cparasitic c=4f
-Xw_da da vss cparasitic c=3f
-Xw_db db vss cparasitic c=3f
-Xw_outp outp vss cparasitic c=2f
-Xw_outn outn vss cparasitic c=2f
-Xw_inp inp vss cparasitic c=5f
 .ends comparator
