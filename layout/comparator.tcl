@@ -307,15 +307,17 @@ foreach {net hx hy vx} $loadends {
     lappend stubs [list 0 $net $vx {} $hy below]
 }
 
-# Set the risers, Metal4 columns that join a net's tracks across channels
-# Each stop is a channel and the track's key there. The supplies come down the left edge
-# as two returns each, analog and digital, joined only on their bottom track.
+# Collect the stubs of each net by channel
 foreach stub $stubs {
     lassign $stub channel key sx
     set net [lindex [split $key #] 0]
     dict lappend stubx($channel,$net) x $sx
     lappend tracksof($net) [list $channel $key]
 }
+
+# Set the risers, Metal4 columns that join a net's tracks across channels
+# Each stop is a channel and the track's key there. The supplies come down the left edge
+# as two returns each, analog and digital, joined only on their bottom track.
 set risers {}
 proc riser {net x stops {width 0.3} {fixed 0} {cover {}}} {
     lappend ::risers [dict create net $net x $x stops $stops width $width fixed $fixed cover $cover]
