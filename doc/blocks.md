@@ -169,6 +169,26 @@ Each side turns its inm gate on PMOS first and its inp gate NMOS first. With the
 
 The comparator takes its tail bias from the bias block, whose reference current falls to 6.1 uA at ss_cold, so the enabled current and the preamplifier gain are lower than with a fixed 10 uA. The kick figures are measured on a floating 2 pF, where out is in the circuit held by the amplifier. The steps when the comparator is enabled or its inputs are swapped are charge moved onto out and must be restored by the amplifier before the next strobe.
 
+The comparator is drawn in Magic (`layout/comparator.tcl`) and signed off on its own extraction by `signoff/comparator.toml`, whose decision time row runs the `comparator_decision` deck. It gave 0.994, 1.71, 1.68 and 0.610 ns at tt, ss_hot, ss_cold and ff_cold against 20 ns. The channel benches simulate its extraction with the fingers of each device group merged, 85 devices, of which three are the shorted dummies of the input pair and the swap gates.
+
+The table below comes from a copy of the comparator deck that includes `build/extracted/comparator.merged.spice` in place of the schematic, run with `tools/run_blocks.py`. The extraction adds 21 fF to 25 fF to each of pa, pb, inp, inm, da and db, which lengthens the decision by 0.2 ns to 0.7 ns and slows the settling of the preamplifier. The kick stays under 0.1 mV at every corner. At tt without mismatch the comparator deck of the model bench finds a decision offset of 0.22 mV on the extraction, against 5 uV on the schematic, which calibration removes with the rest of the comparator offset.
+
+| Figure | Meaning | Deck | tt | ss_hot | ss_cold | ff_cold | Budget |
+|---|---|---|---:|---:|---:|---:|---|
+| `wrong_decisions` | wrong decisions of five at 1 mV | comparator | 0 | 0 | 0 | 0 | 0 |
+| `bbm_gap_ns` | shortest break between the two input gates of a side (ns) | comparator | 0.155 | 0.255 | 0.258 | 0.102 | more than 0 |
+| `delay_max_ns` | largest strobe to cmp delay (ns) | comparator | 0.980 | 1.69 | 1.66 | 0.601 | under 20 at ss_cold |
+| `preamp_gain` | preamplifier gain | comparator | 6.32 | 5.02 | 5.69 | 8.19 |  |
+| `settle_error_uv` | preamplifier settling error at 50 ns, input-referred (uV) | comparator | 1.92 | 13.6 | 5.29 | 0.147 |  |
+| `i_idle_ua` | supply current, idle and strobed (uA) | comparator | 1.16 | 0.983 | 0.882 | 1.37 |  |
+| `kick_peak_mv` | peak kick on a floating 2 pF (mV) | comparator | 0.0438 | 0.0272 | 0.00904 | 0.0730 | under 0.1 |
+| `kick_peak_swapped_mv` | peak kick, inputs swapped (mV) | comparator | 0.0440 | 0.0271 | 0.0161 | 0.0732 | under 0.1 |
+| `kick_net_uv` | net kick per strobe (uV) | comparator | 5.82 | 6.38 | 3.34 | 21.4 | under 100 |
+| `enable_kick_uv` | step on the floating 2 pF when enabled (uV) | comparator | -5486 | -6588 | -5590 | -3864 |  |
+| `swap_kick_uv` | step on the floating 2 pF when swapped (uV) | comparator | -173 | -513 | -79.1 | -239 |  |
+
+The input pair lies in one row, ABBAABBA between two dummies, with A on pa and B on pb. The latch, its output inverters and the two halves of the set-reset latch are placed and wired mirror-symmetric, because a coupling of 0.4 fF to one side alone moved the decision by more than 1 mV (Design failures, section Offset of the first drawn comparator). inp and inm run side by side between two vss tracks from the left edge to the swap gates, and strobe comes in along the top over a vdd track.
+
 ### clkgen
 
 | Figure | Meaning | Deck | tt | ss_hot | ss_cold | ff_cold | Budget |

@@ -51,3 +51,15 @@ The first model bench at tt gave a model SFDR of 87.2 dB, all of it the second h
 ## Kick from the order of the input gates
 
 The first comparator with hand-written gates turned the inp gate of a side on PMOS first, through a NAND3, and its inm gate NMOS first, through an AOI21. Its peak kick at ff_cold was 0.110 mV straight and 0.119 mV swapped, against 0.098 mV and 0.104 mV with the standard cells, and the step on out at a swap grew from 1236 uV to 1532 uV. Strobe buffers and the set-reset latch as standard cells in the same netlist gave the same kick, and the earlier selection logic alone brought it back. The cause is the charge that the pass devices inject as they switch. The step on the floating node at enable was -4982 uV against -7523 uV, so the node started each strobe from another level, and the kick of this preamplifier depends on that level. The fix turns the inm gate on PMOS first through an OAI21 and the inp gate NMOS first through a NOR3, with the same break before make. The peak kick is then 0.0985 mV straight and 0.0999 mV swapped at ff_cold, and the swap step 238 uV.
+
+## Offset of the first drawn comparator
+
+The first layout of the comparator passed DRC and LVS, but its merged extraction had a decision offset of 5.5 mV at tt without mismatch, against 5 uV for the schematic, and the comparator and strobe decks of the model bench failed, because a 1 mV step no longer toggled cmp. Without the extracted coupling capacitances the offset was -15 uV. clk_latch ran beside da over 4.8 um in the channel above the latch and beside the da riser, which gave 1.75 fF from clk_latch to da against 0.33 fF to db, so each strobe edge moved the latch inputs apart. With clk_latch taken up beside its driver, da and db crossing the latch between vss shields and the risers of outp and outn, xa and xb placed mirror-symmetric, 1.4 mV remained, all of it from 0.44 fF between dec_b and outn against 0.08 fF between dec_a and outp. Both output inverters move while the latch outputs fall together, so their coupling back into the latch must be equal on both sides. The fix places the output inverters and the two halves of the set-reset latch mirror-symmetric about the latch, with the mirrored nets on shared or mirrored tracks. The offset is then 0.22 mV at tt, and calibration removes it with the rest of the comparator offset.
+
+## Kick through the strobe track
+
+The drawn comparator first put 0.196 mV of peak kick at ff_cold on the floating node of the comparator deck, 0.425 mV with swapped inputs, against 0.0985 mV and 0.0999 mV for the schematic. Without the extracted capacitances of strobe, strobe_m and clk_latch it was 0.074 mV. The strobe track ran from its port beside the gate nets of the swap gates, 1.1 fF to 1.3 fF to each of a_inp_p, b_inp_p and b_inp_n, so each strobe edge moved the gates of the closed swap gates and their charge reached out. The fix brings strobe in along the top channel over a vdd shield and keeps the strobe buffer 3 um from the selection logic. The peak kick of the extraction is then 0.073 mV at ff_cold with either input order.
+
+## Time steps at ss_cold with the first drawn comparator
+
+With the first layout of the comparator, 3 of the 6 calibration runs at ss_cold stopped with a time step of 6e-21 s at vref, two at 0.50 us in the supply ramp and one at 6.31 us, a rising clk edge, as in the section Time step collapse in the channel benches. Copies of the three stopped runs with the final layout's extraction ran through, and so did `signoff sim signoff/muxsampler.toml calibration --corner ss_cold`. The cause was not traced further.
