@@ -61,7 +61,7 @@ ci: check-benches test rules signoff
 
 # Draw the layouts in Magic from the kit's device generators
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := sampcap bootswitch amp
+LAYOUTS := sampcap bootswitch amp comparator
 
 .PHONY: layout
 layout: $(LAYOUTS:%=build/gds/%.gds)
@@ -84,7 +84,7 @@ blocks:
 	$(PYTHON) tools/run_blocks.py
 
 # Extract the drawn blocks with fingers and merge them for the channel benches
-MERGED := amp bootswitch
+MERGED := amp bootswitch comparator
 
 .PHONY: extracted
 extracted: $(MERGED:%=build/extracted/%.merged.spice)
