@@ -57,6 +57,19 @@ def test_parallel_fingers_that_differ_are_refused(finger, differ):
             merge_fingers.merge(lines)
 
 
+def test_dummies_of_two_sizes_on_one_rail_merge_by_size():
+    dummies = [
+        "X0 vss vss vss vss sg13_lv_nmos ad=1p pd=5u as=1p ps=5u w=10u l=1u pre_layout=0",
+        "X1 vss vss vss vss sg13_lv_nmos ad=1p pd=5u as=1p ps=5u w=4u l=0.5u pre_layout=0",
+        "X2 vss vss vss vss sg13_lv_nmos ad=1p pd=5u as=1p ps=5u w=10u l=1u pre_layout=0",
+        "X3 vss vss vss vss sg13_lv_nmos ad=1p pd=5u as=1p ps=5u w=4u l=0.5u pre_layout=0",
+    ]
+    merged = merge_fingers.merge(dummies)
+    assert len(merged) == 2
+    assert "w=20u l=1u ng=2" in merged[0]
+    assert "w=8u l=0.5u ng=2" in merged[1]
+
+
 def test_capacitors_and_order_are_kept():
     merged = merge_fingers.merge(FINGERS)
     assert merged[0] == FINGERS[0] and merged[-1] == ".ends amp"

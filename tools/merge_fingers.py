@@ -48,6 +48,11 @@ def merge(lines):
         first, second = (source, drain) if swapped else (drain, source)
         key = (first, gate, second, bulk, model)
         shape = {k: (number(v) if k in ("w", "l") else v) for k, v in params.items() if k not in JUNCTION}
+
+        # Dummies with drain and source on one net pass no current, so those of each size merge
+        # among themselves: a row's end dummies often match two different rows.
+        if drain == source:
+            key += tuple(sorted(shape.items()))
         if key not in groups:
             groups[key] = {"name": name, "w": 0.0, "ng": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0,
                            "l": params["l"], "shape": shape,
@@ -76,7 +81,7 @@ def merge(lines):
             text.append(entry)
             continue
         group = groups[entry]
-        first, gate, second, bulk, model = entry
+        first, gate, second, bulk, model = entry[:5]
         rest = " ".join(f"{k}={v}" for k, v in group["rest"].items())
         text.append(f"{group['name']} {first} {gate} {second} {bulk} {model} w={group['w'] * 1e6:.6g}u "
                     f"l={group['l']} ng={group['ng']} ad={group['ad'] * 1e12:.6g}p as={group['as'] * 1e12:.6g}p "
