@@ -21,6 +21,7 @@ import matching  # noqa: E402
 from matching import Group  # noqa: E402
 
 INPUT_PAIR = matching.GROUPS[0]
+COMPARATOR_PAIR = next(group for group in matching.GROUPS if group.cell == "comparator")
 
 
 # Fail outright where the check cannot run, which a listed miss must not hide
@@ -121,15 +122,22 @@ def test_split_without_named_nets():
 
 
 # Draw planted layouts and check that the group fails
-@pytest.mark.parametrize("patch, problems", [
-    (None, []),
-    ("input_pair_units_swapped.patch",
+@pytest.mark.parametrize("group, patch, problems", [
+    (INPUT_PAIR, None, []),
+    (INPUT_PAIR, "input_pair_units_swapped.patch",
      ["amp input pair: centroids of A and B 1.030 um apart (dx 1.030, dy 0.000), beyond 0.058 um"]),
-    ("input_pair_dummy_dropped.patch", ["amp input pair: no dummy at the right end of the row at y 26.160 um"]),
-], ids=["unpatched", "units_swapped", "dummy_dropped"])
-def test_planted_layout(tmp_path, patch, problems):
-    gds_dir = draw(tmp_path, "amp", CASES / patch if patch else None)
-    found = check(INPUT_PAIR, gds_dir)
+    (INPUT_PAIR, "input_pair_dummy_dropped.patch",
+     ["amp input pair: no dummy at the right end of the row at y 26.160 um"]),
+    (COMPARATOR_PAIR, None, []),
+    (COMPARATOR_PAIR, "comparator_pair_units_swapped.patch",
+     ["comparator preamplifier input pair: centroids of A and B 1.140 um apart"]),
+    (COMPARATOR_PAIR, "comparator_pair_dummy_dropped.patch",
+     ["comparator preamplifier input pair: no dummy at the right end of the row at y 19.800 um"]),
+], ids=["amp_unpatched", "amp_units_swapped", "amp_dummy_dropped",
+        "comparator_unpatched", "comparator_units_swapped", "comparator_dummy_dropped"])
+def test_planted_layout(tmp_path, group, patch, problems):
+    gds_dir = draw(tmp_path, group.cell, CASES / patch if patch else None)
+    found = check(group, gds_dir)
     assert len(found) == len(problems)
     for line, start in zip(found, problems):
         assert line.startswith(start)
