@@ -161,7 +161,7 @@ The offset is read as out/2 minus 0.3 V, with the amplifier in a loop gain of tw
 | `enable_kick_uv` | step on the floating 2 pF when enabled (uV) | comparator | -8659 | -9386 | -8303 | -7485 |  |
 | `swap_kick_uv` | step on the floating 2 pF when swapped (uV) | comparator | 381 | 19.1 | 461 | 238 |  |
 
-These figures come from `python3 tools/run_blocks.py comparator` on the schematic with hand-written gates (91 transistors), which replaced the standard cells of the input selection, strobe buffer, set-reset latch and output buffer (109 transistors in all). The preamplifier and the StrongARM latch are unchanged, so the gain, the settling and the enabled current are those of the earlier netlist. The strobe now passes two inverters in place of four, which takes about 0.1 ns off the delay.
+These figures come from `python3 tools/run_blocks.py comparator` on the schematic with hand-written gates (91 transistors) and its estimated wire loads, which were removed when the comparator was drawn. The gates replaced the standard cells of the input selection, strobe buffer, set-reset latch and output buffer (109 transistors in all). The preamplifier and the StrongARM latch are unchanged, so the gain, the settling and the enabled current are those of the earlier netlist. The strobe now passes two inverters in place of four, which takes about 0.1 ns off the delay.
 
 The break is timed at enable, at both swaps and at disable. A gate's drive is the larger of its NMOS gate voltage and vdd minus its PMOS gate voltage, and the break runs from the drive of the gate that turns off falling through half the supply to the drive of the other gate rising through it. A pass device with its channel near 0.6 V stops conducting before its drive falls to half the supply and starts only after it has risen past it, so a positive break means that inp and inm are never joined. The standard-cell netlist gave 0.081 ns at ff_cold in the same deck.
 
@@ -388,6 +388,8 @@ The budgets are those of the design, as in the results above. A blank cell is a 
 | `kick_net_uv` | net kick per strobe (uV) | comparator | 4.76 | 12.9 | 11.1 | 18.7 | under 100 |
 | `kick_peak_swapped_mv` | peak kick, inputs swapped (mV) | comparator | 0.0137 | 0.251 | 0.0504 | 0.0742 | under 0.1 |
 | `kick_net_swapped_uv` | net kick, inputs swapped (uV) | comparator | 4.26 | 11.9 | 10.2 | 18.1 | under 100 |
+
+The table above holds the standard-cell comparator. The copy of the deck on the drawn comparator's merged extraction, run with `python3 tools/run_blocks.py` at ff_hot_low, ss_bcs_hot and ff_wcs_cold, gives no wrong decision, a largest delay of 1.70 ns and a peak kick of 0.179 mV, 0.0347 mV and 0.0516 mV, so the kick at ff_hot_low still misses the budget.
 
 ### clkgen at the crossings
 
