@@ -96,6 +96,7 @@ XMstrobe_m_n strobe_m strobe vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ; first s
 XMstrobe_m_p strobe_m strobe vdd vdd sg13_lv_pmos w=1.68u l=0.13u ng=2 ; first stage of a buf_4
 XMclk_latch_n clk_latch strobe_m vss vss sg13_lv_nmos w=2.96u l=0.13u ng=2 ; output stage of a buf_4
 XMclk_latch_p clk_latch strobe_m vdd vdd sg13_lv_pmos w=4.48u l=0.13u ng=2 ; output stage of a buf_4
+
 * StrongARM latch
 XMl_tail lt clk_latch vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; fast pull when strobe rises
 XMl_in_a xa db lt vss sg13_lv_nmos w=4u l=0.5u ng=2 ; 2 um2, offset divided by the preamplifier gain
