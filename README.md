@@ -56,16 +56,16 @@ The project needs these tools on PATH: `signoff` (the sign-off command, installe
 
 | Command | What it does |
 |---|---|
-| `make main` | Runs the whole channel at the typical corner: calibration in d_cosim, then two held samples of each channel, and prints the figures. |
-| `make ci` | Runs what CI runs: the bench check, the pytest tests, the layout rule check and `signoff run` on every configuration in `signoff/`, then prints the CPU time of the sign-off runs and `signoff/pending`. |
-| `make layout` | Draws sampcap, bootswitch and amp in Magic into build/gds. |
+| `make main` | Draws and extracts the blocks that the channel simulates, then runs the whole channel at the typical corner: calibration in d_cosim, then two held samples of each channel, and prints the figures. |
+| `make ci` | Runs what CI runs: the bench check, the pytest tests, the layout rule check and `signoff run` on every configuration in `signoff/`, then prints the CPU time of the sign-off runs, the time of each bench (tools/bench_cpu.py) and `signoff/pending`. |
+| `make layout` | Draws sampcap, bootswitch, amp and comparator in Magic into build/gds. |
 | `make rules` | Checks LU.b and the wide-metal spacing rules on the drawn blocks with tools/layout_rules.py. |
 | `make flow` | Places and routes the control logic with the stock ORFS flow into build/flow and prints its worst setup and hold slack and its routing and antenna violations. |
-| `make extracted` | Extracts the amplifier with `signoff extract` and merges its fingers into build/extracted/amp.merged.spice, which the channel benches simulate. |
+| `make extracted` | Extracts bootswitch, amp and comparator with `signoff extract` and merges the parallel fingers of each into build/extracted/NAME.merged.spice, which the channel benches simulate. |
 | `signoff sim signoff/muxsampler.toml model --corner tt` | Runs the block decks of benches/model at one corner, writes the model's parameters and runs the real-number model for 64 and 1024 held samples and one calibration. |
 | `make offset-sweep` | Calibrates the model over raw offsets of -25 mV to +25 mV in tenths of a search step, at five comparator offsets (doc/model.md). |
 
-`.ci/run` installs what CI needs and calls `make ci`. Other targets are `make logic-test` (the control testbench in Icarus), `make benches` (regenerates the decks), `make blocks` (the block decks of doc/blocks.md, outside CI), `make convergence` (the solver tolerance study of doc/convergence.md, outside CI), `make pictures` (the layout pictures in doc/) and `make cost` (the CPU time of one clock cycle). The logic testbench around the model runs with `python3 tools/model_bench.py logic`, and the agreement of the model with the transistors with `signoff sim signoff/muxsampler.toml agreement --corner tt`.
+`.ci/run` installs what CI needs and calls `make ci`. Other targets are `make logic-test` (the control testbench in Icarus), `make benches` (regenerates the decks), `make blocks` (the block decks of doc/blocks.md, outside CI), `make convergence` (the solver tolerance study of doc/convergence.md, outside CI; `python3 tools/convergence.py settle` runs its settle study), `make pictures` (the layout pictures in doc/) and `make cost` (the CPU time, time points and devices of one clock cycle at tt and ss_cold). The logic testbench around the model runs with `python3 tools/model_bench.py logic`, and the agreement of the model with the transistors with `signoff sim signoff/muxsampler.toml agreement --corner tt`.
 
 ## Simulation cost
 
@@ -78,12 +78,12 @@ The final CI run (commit 6782d23, `.ci/run` on a clean clone with an empty HOME,
 | Folder | Contents |
 |---|---|
 | netlist/ | one hand-written subcircuit a file for each block, and muxsampler.spice, which connects them |
-| layout/ | Magic Tcl scripts of the drawn blocks (sampcap, bootswitch, amp) |
+| layout/ | Magic Tcl scripts of the drawn blocks (sampcap, bootswitch, amp, comparator) |
 | rtl/ | control.sv, its d_cosim wrapper, its own testbench and the logic testbench around the model (rtl/tb) |
 | model/ | the real-number SystemVerilog model of the channel and its record testbench |
 | flow/ | the ORFS configuration, timing constraints and run script of the control logic |
 | benches/ | ngspice decks written by tools/gen_benches.py, block decks in benches/blocks, and the decks that give the model its parameters in benches/model |
-| tools/ | the bench generator, the spectrum measurement, the layout rule check, the centroid and dummy check of the matched groups, the finger merge, the convergence study, the cycle-cost run, the flow report reader, the model's parameter writer and benches, and the datasheet plots |
+| tools/ | the bench generator, the spectrum measurement, the layout rule check, the centroid and dummy check of the matched groups, the finger merge, the convergence study, the cycle-cost run, the time of each bench of a sign-off run, the flow report reader, the model's parameter writer and benches, and the datasheet plots |
 | tests/ | pytest tests, with their inputs in tests/cases/ (among them the planted layout bugs of the matching test) and the planted faults in tests/faults/ |
 | signoff/ | the channel's configuration, one configuration for each drawn block, the copy of the specification's limits, and the pending list |
 | doc/ | datasheet, design review table, design failure notes, block figures, convergence study, model, logic flow, plots and layout pictures |

@@ -2,7 +2,7 @@
 
 muxsampler selects one of four analog inputs and holds it for a 10-bit SAR ADC at 10 MS/s. Each input passes a pad protection cell and a bootstrapped switch onto the bottom plate of a 1 pF sampling capacitor. A two-stage amplifier holds the sample by flip-around, with its inputs at a fixed 0.3 V, so only its output swings. The amplifier's offset is trimmed after every reset by a six-bit current DAC with a half-step cell, under control of a two-pass successive-approximation search that cancels the comparator's own offset. The IP is built in IHP SG13G2 on sg13_lv devices, with sg13_hv devices only in the pad clamps.
 
-The sampling capacitor, the bootstrapped switches and the amplifier are drawn, and the channel benches simulate their extracted netlists. The other blocks are simulated from their schematics with estimated wire loads. A real-number SystemVerilog model of the whole channel (model/muxsampler.sv, described in doc/model.md) takes its parameters from block simulations at each corner and runs the same control logic, so you can simulate a SAR around the channel at logic speed. Each figure names the run that made it and says whether it comes from the channel's transistors, the model or the routed logic.
+The sampling capacitor, the bootstrapped switches, the amplifier and the comparator are drawn, and the channel benches simulate their extracted netlists. The other blocks are simulated from their schematics with estimated wire loads. A real-number SystemVerilog model of the whole channel (model/muxsampler.sv, described in doc/model.md) takes its parameters from block simulations at each corner and runs the same control logic, so you can simulate a SAR around the channel at logic speed. Each figure names the run that made it and says whether it comes from the channel's transistors, the model or the routed logic.
 
 ## Ports
 
@@ -160,21 +160,24 @@ The figures of the model come from the CI run named above, and those of the offs
 
 ## Layout
 
-The sampling capacitor, the bootstrapped switch and the amplifier are drawn by the Magic scripts in layout/ from the kit's device generators (`make layout`). Each has its own sign-off configuration, which requires zero errors in the kit's DRC deck, an LVS match and one row on the block alone, simulated on its extraction: the capacitance of sampcap, the Ron change of bootswitch over 0.3 V to 0.9 V, and the phase margin of amp in unity gain with 2 pF. The amplifier's input pair is common-centroid (ABBA over BAAB) with dummy devices at both ends of each row, and its folding sinks and top mirror are interdigitated. tools/layout_rules.py also checks LU.b and the wide-metal spacing rules on each GDS (`make rules`).
+The sampling capacitor, the bootstrapped switch, the amplifier and the comparator are drawn by the Magic scripts in layout/ from the kit's device generators (`make layout`). Each has its own sign-off configuration, which requires zero errors in the kit's DRC deck, an LVS match and one row on the block alone, simulated on its extraction: the capacitance of sampcap, the Ron change of bootswitch over 0.3 V to 0.9 V, the phase margin of amp in unity gain with 2 pF, and the decision time of the comparator for 1 mV. The amplifier's input pair is common-centroid (ABBA over BAAB) with dummy devices at both ends of each row, and its folding sinks and top mirror are interdigitated but not yet common-centroid. The comparator's preamplifier input pair is one row, ABBAABBA between dummies, its latch and its wiring are mirror-symmetric, inp and inm run as a pair between two vss tracks, and its analog and logic supply returns join only at the pins. A test of the drawn blocks (`tests/test_matching.py`) extracts the devices from each GDS and checks the centroids and end dummies of every matched group. tools/layout_rules.py also checks LU.b and the wide-metal spacing rules on each GDS (`make rules`).
 
 | Block | Area | Row on the block alone |
 |---|---|---|
 | sampcap | 891 um2 | capacitance 0.90 pF to 1.10 pF over the corners |
 | bootswitch | 1,088 um2 | Ron change 7.7 Ohm to 26.7 Ohm over the corners |
 | amp | 9,186 um2 | phase margin 61.7 deg to 62.6 deg over the corners |
+| comparator | 4,341 um2 | decision time for 1 mV 0.61 ns to 1.71 ns over the corners |
 
-The figures come from `signoff run` on signoff/sampcap.toml, signoff/bootswitch.toml and signoff/amp.toml before the whole CI run.
+The figures come from `signoff run` on signoff/sampcap.toml, signoff/bootswitch.toml, signoff/amp.toml and signoff/comparator.toml before the whole CI run.
 
 ![Sampling capacitor](layout_sampcap.png)
 
 ![Bootstrapped switch](layout_bootswitch.png)
 
 ![Amplifier](layout_amp.png)
+
+![Comparator](layout_comparator.png)
 
 ## Block budgets
 
