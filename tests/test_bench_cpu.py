@@ -35,6 +35,17 @@ def test_runs_add_up_by_bench(tmp_path):
     assert seconds["faults/open_channel_latch"] == pytest.approx(10.0)
 
 
+def test_a_link_to_an_older_file_does_not_count(tmp_path):
+    top = tmp_path / "muxsampler"
+    folder = run_folder(top, ["spec", "calibration", "tt_sample_1"], 1000.0, 1070.0)
+    image = tmp_path / "control_cosim.vvp"
+    image.write_text("x\n")
+    os.utime(image, (100.0, 100.0))
+    (folder / "cosim2354").symlink_to(image)
+    seconds, _ = bench_cpu.totals(top)
+    assert seconds["calibration"] == pytest.approx(70.0)
+
+
 def test_command_prints_the_larger_bench_first(tmp_path):
     top = tmp_path / "muxsampler"
     run_folder(top, ["spec", "psrr", "tt"], 0.0, 40.0)

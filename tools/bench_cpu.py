@@ -20,7 +20,8 @@ def run_folders(top):
 
 def span(folder):
     """Seconds from the first to the last write of a run's files."""
-    times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
+    # Leave links out: a run links the logic's image built before it, with that file's date
+    times = [path.lstat().st_mtime for path in folder.rglob("*") if path.is_file() and not path.is_symlink()]
     if not times:
         raise TimesError(f"{folder}: no files")
     return max(times) - min(times)
