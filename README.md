@@ -19,36 +19,36 @@ While clk is high the selected channel tracks onto plate a of the 1 pF sampling 
 
 Every row of the specification, with its figure at each corner. Only `signoff` decides whether a row is met; this table copies its figures.
 
-The figures come from the CI run of commit 6782d23 (`.ci/run` on a clean clone with an empty HOME), which ended SIGNOFF PASS for all four configurations (amp, bootswitch, muxsampler, sampcap). tools/results_table.py wrote the table from that run's spec/values.csv. A range is the spread over the mismatch samples, or over the `at` settings of a row, which then appear under the corner they start from (sfdr_fast_hot and stability_fast_hot_low run from ff_cold at 85 C). The sfdr row is judged on the extracted core: bootswitch, sampcap and amp come from their layouts, and the sfdr bench withholds sfdr_db when any of them is a schematic.
+The figures come from the CI run of commit 1e5e0e5 (`.ci/run` on a clean clone with an empty HOME), which ended SIGNOFF PASS for all five configurations (amp, bootswitch, comparator, muxsampler, sampcap). tools/results_table.py wrote the table from that run's spec/values.csv. A range is the spread over the mismatch samples, or over the `at` settings of a row, which then appear under the corner they start from (sfdr_fast_hot and stability_fast_hot_low run from ff_cold at 85 C). The sfdr row is judged on the extracted core: bootswitch, sampcap and amp come from their layouts, and the sfdr bench withholds sfdr_db when any of them is a schematic.
 
 | Row | Unit | Source | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| function_tt | mV | extracted core | 0.1574 |  |  |  |
-| function | mV | extracted core | 0.1574 | 0.1458 | 0.4815 | 0.2513 |
-| sfdr | dB | extracted core | 91.03 | 83.74 | 79.57 | 85.06 |
-| offset | mV | extracted core | -0.03774 to 0.2643 | -0.1262 to 0.2115 | -0.0815 to 0.2 | -0.2095 to 0.185 |
-| offset_before_trim | mV | extracted core | 0.6615 to 7.952 | -0.1328 to 7.104 | 0.2832 to 8.506 | 2.243 to 9.911 |
-| calibration_cycles | cycles | extracted core | 32 | 32 | 32 | 32 |
-| psrr | dB | extracted core | 46.09 | 51.7 | 49.97 | 41.11 |
-| crosstalk | dBc | extracted core | -94.37 | -92.38 | -81.86 | -82.07 |
-| leakage | nA | extracted core | 0.1559 to 0.6893 | 0.1342 to 0.1574 | 0.1342 to 0.1574 | 0.6559 to 4.057 |
-| power | mW | extracted core | 0.704 |  |  |  |
+| function_tt | mV | extracted core | 0.3064 |  |  |  |
+| function | mV | extracted core | 0.3064 | 0.0813 | 0.0501 | 0.3708 |
+| sfdr | dB | extracted core | 91.66 | 81.81 | 79.49 | 85.69 |
+| offset | mV | extracted core | -0.1639 to 0.1578 | -0.1885 to 0.2072 | -0.3804 to 0.1959 | -0.1686 to 0.1217 |
+| offset_before_trim | mV | extracted core | 0.4306 to 5.257 | -0.1758 to 4.611 | 0.8306 to 6.144 | 1.967 to 6.907 |
+| calibration_cycles | cycles | extracted core | 28 | 28 | 28 | 28 |
+| psrr | dB | extracted core | 52.14 | 51.57 | 53.37 | 47.95 |
+| crosstalk | dBc | extracted core | -94.47 | -94.62 | -85.1 | -92.76 |
+| leakage | nA | extracted core | 0.4091 to 0.7111 | 0.2775 to 0.5164 | 0.2775 to 0.5164 | 0.717 to 4.182 |
+| power | mW | extracted core | 0.6995 |  |  |  |
 | stability | deg | extracted core | 63.76 | 62.54 | 62.6 | 64.04 |
 | startup | us | extracted core | 0.9323 | 0.932 | 0.9523 | 0.9357 |
-| model_agreement | dB | model against extracted core | 2.064 |  |  |  |
-| model_sfdr_1024 | dB | model | 94.88 | 79.25 | 77.72 | 91.69 |
+| model_agreement | dB | model against extracted core | 0.114 |  |  |  |
+| model_sfdr_1024 | dB | model | 95.23 | 81.9 | 80.35 | 89.17 |
 | logic_bench | errors | model and control.sv in Icarus | 0 |  |  |  |
 | logic_reset | outputs | model and control.sv in Icarus | 0 |  |  |  |
-| flow_setup | ns | routed logic | 8.61 |  |  |  |
+| flow_setup | ns | routed logic | 8.46 |  |  |  |
 | flow_hold | ns | routed logic | 0.13 |  |  |  |
 | flow_violations | violations | routed logic | 0 |  |  |  |
-| trim_range | mV | extracted core | 20.5 | 22.69 | 23.13 | 18.31 |
-| sfdr_fast_hot | dB | extracted core |  |  |  | 86.8 |
+| trim_range | mV | extracted core | 20.48 | 22.73 | 23.16 | 18.33 |
+| sfdr_fast_hot | dB | extracted core |  |  |  | 87.46 |
 | stability_fast_hot_low | deg | extracted core |  |  |  | 58.76 |
-| channel_break | ns | extracted core | 51.16 | 51.8 | 51.66 | 50.78 |
-| model_offset | mV | model | 0.2989 |  |  |  |
+| channel_break | ns | extracted core | 50.18 | 50.34 | 50.23 | 50.11 |
+| model_offset | mV | model | -0.0485 |  |  |  |
 
-The source column says what each figure is simulated on: "extracted core" is the whole channel at transistor level with the drawn blocks (bootswitch, sampcap, amp) extracted from their layouts and the other blocks from their schematics with estimated wire loads, "model" the real-number model, and "routed logic" control.sv after the OpenROAD flow. doc/datasheet.md gives the same table with the curves.
+The source column says what each figure is simulated on: "extracted core" is the whole channel at transistor level with the drawn blocks (bootswitch, sampcap, amp, comparator) extracted from their layouts and the other blocks from their schematics with estimated wire loads, "model" the real-number model, and "routed logic" control.sv after the OpenROAD flow. doc/datasheet.md gives the same table with the curves.
 
 ## Commands
 
@@ -69,9 +69,11 @@ The project needs these tools on PATH: `signoff` (the sign-off command, installe
 
 ## Simulation cost
 
-The sfdr, calibration, leakage, power, stability, start-up and channel change benches run at reltol 3e-4, the function, supply rejection, crosstalk and trim range benches at 1e-3, and the agreement bench's transistor record at 3e-5, as the study in doc/convergence.md chose. The channel simulates the amplifier's extraction with its fingers merged, one device for each group of parallel fingers. Magic's extraction has one device a finger (420 in the amplifier against 45 in its schematic). An sfdr run took 1.6 times as much CPU time with it (about 870 s against 550 s at each of ss_cold, ff_cold and tt, `signoff sim signoff/muxsampler.toml sfdr` with eight to ten runs at once), and gave SFDR within 3 dB of the merged netlist: 93.9, 82.4, 78.0, 86.2 and 83.6 dB against 91.0, 83.7, 79.6, 85.1 and 86.8 dB at tt, ss_hot, ss_cold, ff_cold and ff at 85 C. The merged netlist keeps every extracted capacitance. At tt its hold loop has 63.8 degrees of phase margin and 22 fF on inn, against 61.7 degrees and 26 fF with one device a finger (`signoff sim signoff/muxsampler.toml stability --corner tt`). signoff/amp.toml signs the amplifier off on Magic's own extraction.
+The sfdr, calibration, leakage, power, stability, start-up and channel change benches run at reltol 3e-4, the function, supply rejection, crosstalk and trim range benches at 1e-3, and the agreement bench's transistor record at 3e-5, as the study in doc/convergence.md chose. The channel simulates the extractions of the bootswitch, the amplifier and the comparator with their parallel fingers merged, one device for each group (tools/merge_fingers.py refuses fingers that differ in anything but their count). Magic's extraction has one device a finger (420 in the amplifier against 45 in its schematic, 23 against 12 in the bootswitch). With the amplifier's fingers apart an sfdr run took 1.6 times as much CPU time and gave SFDR within 3 dB of the merged netlist, measured on the channel with its former clkgen of standard cells. The block configurations (signoff/amp.toml and the others) sign each drawn block off on Magic's own extraction.
 
-The final CI run (commit 6782d23, `.ci/run` on a clean clone with an empty HOME, alone on the 8-core machine) took 2,949 s of wall time, and its sign-off runs took 16,634 s of CPU time (4.6 hours), which `.ci/run` prints. That is over the aim of 3 hours, and on a 2-core machine the sign-off runs alone would take about 140 minutes, past the 120-minute limit. The calibration bench (24 mismatch runs at reltol 3e-4), the crosstalk, sfdr and supply rejection records and the agreement bench's record at 3e-5 take most of it. The convergence study moved four benches to 1e-3; the calibration bench could not follow, because one of its runs stopped there (doc/failures.md).
+A full-circuit clock cycle costs 1.7 s of CPU at tt and ss_cold, against 6.2 s and 6.8 s for the channel of commit 5d75727 (`make cost`, doc/convergence.md). clkgen, once 51 standard cells with long delay chains (310 transistors), is 108 hand-written transistors that set each non-overlap gap with one slow edge, which halved the time points a cycle. The comparator's logic is hand-written gates, the settle of the calibration is four cycles, and every record starts three cycles after trim_load, as the settle study of doc/convergence.md showed steady.
+
+The CI run of commit 1e5e0e5 (`.ci/run` on a clean clone with an empty HOME, alone on the 8-core machine) took 1,113 s of wall time, and its sign-off runs took 5,970 s of CPU time (1.7 hours), which `.ci/run` prints, against 10,800 s allowed and 16,584 s for the repeated CI run of commit 5d75727. On a 2-core machine the sign-off runs would take about 50 minutes. `make signoff` also prints the time of each bench, its runs' first to last write. In that run the 24 calibration runs took 1,634 s, the five sfdr runs 800 s, the model and agreement benches 907 s, and the supply rejection and crosstalk benches about 390 s each (doc/convergence.md, section Budget). Those per-bench figures come from the bench time report as it now stands, run on that CI run's folders; the report that the run itself printed counted the date of the logic image that each run links to, and summed to 25,890 s.
 
 ## Layout of the repository
 

@@ -68,36 +68,36 @@ Every register of control moves at the falling edge of clk. In each bit the tria
 
 ## Electrical characteristics
 
-The figures come from the CI run of commit 6782d23 (`.ci/run` on a clean clone with an empty HOME), which ended SIGNOFF PASS for all four configurations (amp, bootswitch, muxsampler, sampcap). tools/results_table.py wrote the table from that run's spec/values.csv. A range is the spread over the mismatch samples, or over the `at` settings of a row, which then appear under the corner they start from (sfdr_fast_hot and stability_fast_hot_low run from ff_cold at 85 C). The sfdr row is judged on the extracted core: bootswitch, sampcap and amp come from their layouts, and the sfdr bench withholds sfdr_db when any of them is a schematic.
+The figures come from the CI run of commit 1e5e0e5 (`.ci/run` on a clean clone with an empty HOME), which ended SIGNOFF PASS for all five configurations (amp, bootswitch, comparator, muxsampler, sampcap). tools/results_table.py wrote the table from that run's spec/values.csv. A range is the spread over the mismatch samples, or over the `at` settings of a row, which then appear under the corner they start from (sfdr_fast_hot and stability_fast_hot_low run from ff_cold at 85 C). The sfdr row is judged on the extracted core: bootswitch, sampcap and amp come from their layouts, and the sfdr bench withholds sfdr_db when any of them is a schematic.
 
 | Row | Unit | Source | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| function_tt | mV | extracted core | 0.1574 |  |  |  |
-| function | mV | extracted core | 0.1574 | 0.1458 | 0.4815 | 0.2513 |
-| sfdr | dB | extracted core | 91.03 | 83.74 | 79.57 | 85.06 |
-| offset | mV | extracted core | -0.03774 to 0.2643 | -0.1262 to 0.2115 | -0.0815 to 0.2 | -0.2095 to 0.185 |
-| offset_before_trim | mV | extracted core | 0.6615 to 7.952 | -0.1328 to 7.104 | 0.2832 to 8.506 | 2.243 to 9.911 |
-| calibration_cycles | cycles | extracted core | 32 | 32 | 32 | 32 |
-| psrr | dB | extracted core | 46.09 | 51.7 | 49.97 | 41.11 |
-| crosstalk | dBc | extracted core | -94.37 | -92.38 | -81.86 | -82.07 |
-| leakage | nA | extracted core | 0.1559 to 0.6893 | 0.1342 to 0.1574 | 0.1342 to 0.1574 | 0.6559 to 4.057 |
-| power | mW | extracted core | 0.704 |  |  |  |
+| function_tt | mV | extracted core | 0.3064 |  |  |  |
+| function | mV | extracted core | 0.3064 | 0.0813 | 0.0501 | 0.3708 |
+| sfdr | dB | extracted core | 91.66 | 81.81 | 79.49 | 85.69 |
+| offset | mV | extracted core | -0.1639 to 0.1578 | -0.1885 to 0.2072 | -0.3804 to 0.1959 | -0.1686 to 0.1217 |
+| offset_before_trim | mV | extracted core | 0.4306 to 5.257 | -0.1758 to 4.611 | 0.8306 to 6.144 | 1.967 to 6.907 |
+| calibration_cycles | cycles | extracted core | 28 | 28 | 28 | 28 |
+| psrr | dB | extracted core | 52.14 | 51.57 | 53.37 | 47.95 |
+| crosstalk | dBc | extracted core | -94.47 | -94.62 | -85.1 | -92.76 |
+| leakage | nA | extracted core | 0.4091 to 0.7111 | 0.2775 to 0.5164 | 0.2775 to 0.5164 | 0.717 to 4.182 |
+| power | mW | extracted core | 0.6995 |  |  |  |
 | stability | deg | extracted core | 63.76 | 62.54 | 62.6 | 64.04 |
 | startup | us | extracted core | 0.9323 | 0.932 | 0.9523 | 0.9357 |
-| model_agreement | dB | model against extracted core | 2.064 |  |  |  |
-| model_sfdr_1024 | dB | model | 94.88 | 79.25 | 77.72 | 91.69 |
+| model_agreement | dB | model against extracted core | 0.114 |  |  |  |
+| model_sfdr_1024 | dB | model | 95.23 | 81.9 | 80.35 | 89.17 |
 | logic_bench | errors | model and control.sv in Icarus | 0 |  |  |  |
 | logic_reset | outputs | model and control.sv in Icarus | 0 |  |  |  |
-| flow_setup | ns | routed logic | 8.61 |  |  |  |
+| flow_setup | ns | routed logic | 8.46 |  |  |  |
 | flow_hold | ns | routed logic | 0.13 |  |  |  |
 | flow_violations | violations | routed logic | 0 |  |  |  |
-| trim_range | mV | extracted core | 20.5 | 22.69 | 23.13 | 18.31 |
-| sfdr_fast_hot | dB | extracted core |  |  |  | 86.8 |
+| trim_range | mV | extracted core | 20.48 | 22.73 | 23.16 | 18.33 |
+| sfdr_fast_hot | dB | extracted core |  |  |  | 87.46 |
 | stability_fast_hot_low | deg | extracted core |  |  |  | 58.76 |
-| channel_break | ns | extracted core | 51.16 | 51.8 | 51.66 | 50.78 |
-| model_offset | mV | model | 0.2989 |  |  |  |
+| channel_break | ns | extracted core | 50.18 | 50.34 | 50.23 | 50.11 |
+| model_offset | mV | model | -0.0485 |  |  |  |
 
-The source column says what each figure is simulated on. "extracted core" is the whole channel at transistor level, with bootswitch, sampcap and amp extracted from their layouts and the other blocks from their schematics with estimated wire loads. "model" is the real-number model, with parameters from block decks at the same corner. "model and control.sv in Icarus" is the logic testbench around the model, and "routed logic" is control.sv after the OpenROAD flow. A range is the spread over the mismatch samples, or over the `at` settings of a row. The function, supply rejection, crosstalk and trim range benches run at reltol 1e-3 and the others at 3e-4, which leaves up to about 0.14 mV of solver error in an offset figure (doc/convergence.md).
+The source column says what each figure is simulated on. "extracted core" is the whole channel at transistor level, with bootswitch, sampcap, amp and comparator extracted from their layouts and the other blocks from their schematics with estimated wire loads. "model" is the real-number model, with parameters from block decks at the same corner. "model and control.sv in Icarus" is the logic testbench around the model, and "routed logic" is control.sv after the OpenROAD flow. A range is the spread over the mismatch samples, or over the `at` settings of a row. The function, supply rejection, crosstalk and trim range benches run at reltol 1e-3 and the others at 3e-4, which leaves about 0.03 mV of solver error in an offset figure (doc/convergence.md).
 
 ## Curves
 
