@@ -27,7 +27,6 @@ USAGE = {
     "solve_s": "Transient solve time",
     "equations": "Circuit Equations",
 }
-DEVICE = re.compile(r"^x\S*\s.*\s(sg13_(?:lv|hv)_(?:nmos|pmos)|rppd|rhigh|rsil)(\s|$)", re.IGNORECASE)
 
 
 class CostError(Exception):

@@ -4,6 +4,7 @@
 import argparse
 import math
 import pathlib
+import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -273,8 +274,8 @@ def power_deck():
     return deck
 
 
-# Cycles between trim_load and the first held sample of a record. From the fourth cycle on, the held
-# samples of the sfdr bench at ss_cold equal those 64 cycles later within 11 uV (doc/convergence.md).
+# Cycles between trim_load and the first held sample of a record. Held samples from the second
+# cycle after trim_load on equal those 64 cycles later within 11 uV (doc/convergence.md).
 RECORD_SETTLE = 3
 
 
@@ -328,7 +329,16 @@ def crosstalk_deck(floor=False):
 
 
 # Calibration: from the power-up, then held samples of pad0
-SETTLE_FALLS = 4                 # falling edges of the settle after the release of rst_n
+
+def settle_falls():
+    """Falling edges of the settle after the release of rst_n, as control.sv counts them."""
+    match = re.search(r"localparam int SettleCycles = (\d+);", (ROOT / "rtl" / "control.sv").read_text())
+    if not match:
+        raise SystemExit("gen_benches: no SettleCycles in rtl/control.sv")
+    return int(match[1])
+
+
+SETTLE_FALLS = settle_falls()
 SEARCH_FALLS = 12                # falling edges of one search
 CAL_DONE_FALL = 1 + SETTLE_FALLS + 2 * SEARCH_FALLS  # falling edge that raises cal_done, counted as fall()
 
