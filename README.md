@@ -19,7 +19,7 @@ While clk is high the selected channel tracks onto plate a of the 1 pF sampling 
 
 Every row of the specification, with its figure at each corner. Only `signoff` decides whether a row is met; this table copies its figures.
 
-The figures come from the CI run of commit 1e5e0e5 (`.ci/run` on a clean clone with an empty HOME), which ended SIGNOFF PASS for all five configurations (amp, bootswitch, comparator, muxsampler, sampcap). tools/results_table.py wrote the table from that run's spec/values.csv. A range is the spread over the mismatch samples, or over the `at` settings of a row, which then appear under the corner they start from (sfdr_fast_hot and stability_fast_hot_low run from ff_cold at 85 C). The sfdr row is judged on the extracted core: bootswitch, sampcap and amp come from their layouts, and the sfdr bench withholds sfdr_db when any of them is a schematic.
+The figures come from the CI run of commit 5d67726 (`.ci/run` on a clean clone with an empty HOME), which ended SIGNOFF PASS for all five configurations (amp, bootswitch, comparator, muxsampler, sampcap). tools/results_table.py wrote the table from that run's spec/values.csv. A range is the spread over the mismatch samples, or over the `at` settings of a row, which then appear under the corner they start from (sfdr_fast_hot and stability_fast_hot_low run from ff_cold at 85 C). The sfdr row is judged on the extracted core: bootswitch, sampcap and amp come from their layouts, and the sfdr bench withholds sfdr_db when any of them is a schematic.
 
 | Row | Unit | Source | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ The sfdr, calibration, leakage, power, stability, start-up and channel change be
 
 A full-circuit clock cycle costs 1.7 s of CPU at tt and ss_cold, against 6.2 s and 6.8 s for the channel of commit 5d75727 (`make cost`, doc/convergence.md). clkgen, once 51 standard cells with long delay chains (310 transistors), is 108 hand-written transistors that set each non-overlap gap with one slow edge, which halved the time points a cycle. The comparator's logic is hand-written gates, the settle of the calibration is four cycles, and every record starts three cycles after trim_load, as the settle study of doc/convergence.md showed steady.
 
-The CI run of commit 1e5e0e5 (`.ci/run` on a clean clone with an empty HOME, alone on the 8-core machine) took 1,113 s of wall time, and its sign-off runs took 5,970 s of CPU time (1.7 hours), which `.ci/run` prints, against 10,800 s allowed and 16,584 s for the repeated CI run of commit 5d75727. On a 2-core machine the sign-off runs would take about 50 minutes. `make signoff` also prints the time of each bench, its runs' first to last write. In that run the 24 calibration runs took 1,634 s, the five sfdr runs 800 s, the model and agreement benches 907 s, and the supply rejection and crosstalk benches about 390 s each (doc/convergence.md, section Budget). Those per-bench figures come from the bench time report as it now stands, run on that CI run's folders; the report that the run itself printed counted the date of the logic image that each run links to, and summed to 25,890 s.
+The CI run of commit 5d67726 (`.ci/run` on a clean clone with an empty HOME, alone on the 8-core machine) took 1,054 s of wall time, and its sign-off runs took 5,598 s of CPU time (1.6 hours), which `.ci/run` prints, against 10,800 s allowed and 16,584 s for the repeated CI run of commit 5d75727. On a 2-core machine the sign-off runs would take about 47 minutes. `make signoff` also prints the time of each bench, its runs' first to last write. In that run the 24 calibration runs took 1,569 s, the five sfdr runs 722 s, the model and agreement benches 879 s, and the supply rejection and crosstalk benches about 350 s each (doc/convergence.md, section Budget).
 
 ## Layout of the repository
 

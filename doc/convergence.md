@@ -25,20 +25,20 @@ The power-up at ss_cold costs about 20 s, against 6 s at tt, because the bias st
 
 ## Budget
 
-The budget gives each group of benches its share of the 10,800 s, with room for the noise and power-down benches still to come. The last column is the CI run of commit 1e5e0e5 (`.ci/run` on a clean clone with an empty HOME, alone on the 8-core machine). Its bench figures are the time of each bench's runs, first to last write of each run folder, which `make signoff` prints after the sign-off runs (tools/bench_cpu.py). Each run is one ngspice or tool thread, and no more runs than cores went at once, so a run's span is its CPU time. The report that this run printed still counted the date of the logic image that each channel run links to, which lies before the run, and so summed to 25,890 s. The figures below come from the report as it now stands, which leaves links out, run again on that run's folders, and they sum to 6,145 s against the 5,970 s of CPU that the run printed.
+The budget gives each group of benches its share of the 10,800 s, with room for the noise and power-down benches still to come. The last column is the CI run of commit 5d67726 (`.ci/run` on a clean clone with an empty HOME, alone on the 8-core machine). Its bench figures are the time of each bench's runs, first to last write of each run folder, which `make signoff` prints after the sign-off runs (tools/bench_cpu.py). Each run is one ngspice or tool thread, and no more runs than cores went at once, so a run's span is its CPU time. They sum to 5,771 s against the 5,598 s of CPU that the run printed.
 
-| Bench | Runs | Budget (s) | CI run of commit 5d75727 (s) | CI run of commit 1e5e0e5 (s) |
+| Bench | Runs | Budget (s) | CI run of commit 5d75727 (s) | CI run of commit 5d67726 (s) |
 |---|---:|---:|---:|---:|
-| calibration | 24 | 3,600 | 5,917 | 1,634 |
-| sfdr and sfdr_fast_hot | 5 | 2,000 | 2,648 | 800 |
-| crosstalk | 4 | 1,200 | 2,227 | 388 |
-| psrr | 4 | 900 | 1,200 | 397 |
-| agreement and model | 5 | 900 | 1,726 | 907 |
-| every other bench and fault, and the block configurations | | 1,700 | about 3,500 | 2,019 |
+| calibration | 24 | 3,600 | 5,917 | 1,569 |
+| sfdr and sfdr_fast_hot | 5 | 2,000 | 2,648 | 722 |
+| crosstalk | 4 | 1,200 | 2,227 | 358 |
+| psrr | 4 | 900 | 1,200 | 350 |
+| agreement and model | 5 | 900 | 1,726 | 879 |
+| every other bench and fault, and the block configurations | | 1,700 | about 3,500 | 1,893 |
 | room for the noise and power-down benches | | 500 | | |
-| whole sign-off run (CPU that CI prints) | | 10,800 | 16,584 | 5,970 |
+| whole sign-off run (CPU that CI prints) | | 10,800 | 16,584 | 5,598 |
 
-The whole run is at 55 % of the limit, and a 2-core machine would take about 50 minutes for its sign-off runs. Two lines are over their share. The model bench (four runs of 130 s) runs the seven block decks of the model at each corner, and the agreement bench (386 s) runs them again at tt before its transistor record, so that line is 7 s over. The other benches and faults take 2,019 s, of which leakage is 371 s (eight runs), the four faults 557 s, the function bench 240 s and the block configurations 215 s. Both lines were left as they are, because the whole run has 4,830 s to spare for the benches still to come.
+The whole run is at 52 % of the limit, and a 2-core machine would take about 47 minutes for its sign-off runs. One line is over its share: the other benches and faults take 1,893 s, of which leakage is 321 s (eight runs), the four faults 544 s, the function bench 216 s and the block configurations 206 s. It was left as it is, because the whole run has 5,202 s to spare for the benches still to come. The model bench (four runs of about 127 s) runs the seven block decks of the model at each corner, and the agreement bench (373 s) runs them again at tt before its transistor record, which puts that line within 21 s of its share. In the CI run of commit 1e5e0e5, whose figures were the same, the report also counted the date of the logic image that each channel run links to, which lies before the run. The report now leaves links out.
 
 ## Solver tolerance
 

@@ -68,7 +68,7 @@ Every register of control moves at the falling edge of clk. In each bit the tria
 
 ## Electrical characteristics
 
-The figures come from the CI run of commit 1e5e0e5 (`.ci/run` on a clean clone with an empty HOME), which ended SIGNOFF PASS for all five configurations (amp, bootswitch, comparator, muxsampler, sampcap). tools/results_table.py wrote the table from that run's spec/values.csv. A range is the spread over the mismatch samples, or over the `at` settings of a row, which then appear under the corner they start from (sfdr_fast_hot and stability_fast_hot_low run from ff_cold at 85 C). The sfdr row is judged on the extracted core: bootswitch, sampcap and amp come from their layouts, and the sfdr bench withholds sfdr_db when any of them is a schematic.
+The figures come from the CI run of commit 5d67726 (`.ci/run` on a clean clone with an empty HOME), which ended SIGNOFF PASS for all five configurations (amp, bootswitch, comparator, muxsampler, sampcap). tools/results_table.py wrote the table from that run's spec/values.csv. A range is the spread over the mismatch samples, or over the `at` settings of a row, which then appear under the corner they start from (sfdr_fast_hot and stability_fast_hot_low run from ff_cold at 85 C). The sfdr row is judged on the extracted core: bootswitch, sampcap and amp come from their layouts, and the sfdr bench withholds sfdr_db when any of them is a schematic.
 
 | Row | Unit | Source | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
