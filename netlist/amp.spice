@@ -1,9 +1,13 @@
 * Folded-cascode Miller amplifier
 .subckt amp inp inn out fold_a fold_b vbn vdd vss
 
+* Filter vbn, whose noise reaches out through the output load's bias
+XRF vbn vbf vss rppd w=0.5u l=95u ; 50 kOhm
+XCF vbf vss cap_cmim w=25.8u l=25.8u ; 1 pF, 50 ns
+
 * vbt for tail and top sources
-XMB1a vbt vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 ; unit copy of vbn, 10 uA at tt
-XMB1b vbt vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 ; second unit, 20 uA keeps vbt quick
+XMB1a vbt vbf vss vss sg13_lv_nmos w=1u l=1u ng=1 ; unit copy of vbn, 10 uA at tt
+XMB1b vbt vbf vss vss sg13_lv_nmos w=1u l=1u ng=1 ; second unit, 20 uA keeps vbt quick
 XMB2 vbt vbt vdd vdd sg13_lv_pmos w=24u l=0.5u ng=12 ; 0.8 uA/um, low Vdsat for the tail
 
 * vsink for folding sinks
@@ -17,15 +21,15 @@ XCS vsink vss cap_cmim w=36.5u l=36.5u ; 2 pF
 XMB5 vnc vbt vdd vdd sg13_lv_pmos w=12u l=0.5u ng=6 ; 10 uA
 XMB6 vnc vnc nstack vss sg13_lv_nmos w=7.5u l=0.5u ng=3 ; cascode density
 XMB7 nstack vnc vss vss sg13_lv_nmos w=0.9u l=1u ng=1 ; triode foot, folding nodes at 0.16 V to 0.24 V
-XMB8 vpc vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 ; 10 uA
+XMB8 vpc vbf vss vss sg13_lv_nmos w=1u l=1u ng=1 ; 10 uA
 XMB9 vpc vpc pstack vdd sg13_lv_pmos w=4u l=0.3u ng=2 ; cascode density
 XMB10 pstack vpc vdd vdd sg13_lv_pmos w=1u l=0.7u ng=1 ; triode foot, top sources at 0.19 V to 0.25 V
 
 * vbo for the output load
-XMB11a vbo vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 ; 4 units, 40 uA
-XMB11b vbo vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 ; matched unit
-XMB11c vbo vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 ; matched unit
-XMB11d vbo vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 ; matched unit
+XMB11a vbo vbf vss vss sg13_lv_nmos w=1u l=1u ng=1 ; 4 units, 40 uA
+XMB11b vbo vbf vss vss sg13_lv_nmos w=1u l=1u ng=1 ; matched unit
+XMB11c vbo vbf vss vss sg13_lv_nmos w=1u l=1u ng=1 ; matched unit
+XMB11d vbo vbf vss vss sg13_lv_nmos w=1u l=1u ng=1 ; matched unit
 XMB13 vbo vbo vdd vdd sg13_lv_pmos w=48u l=0.5u ng=24 ; XMO2 density, recovers in 1 ns from the out kick
 XCB vbo vdd cap_cmim w=10u l=10u ; 150 fF, more slows the recovery
 

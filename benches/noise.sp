@@ -1,12 +1,6 @@
-held sample noise, estimated from .noise of the track and hold networks
-* corners: tt ss_hot ss_cold ff_cold
-.include netlist/pad_esd.spice
-.include netlist/bootswitch.spice
-.include netlist/sampcap.spice
-.include netlist/th_switches.spice
-.include netlist/amp.spice
-.include netlist/bias.spice
-.include netlist/trimdac.spice
+muxsampler held sample noise, estimated from .noise of the track and hold networks
+* Hand-written deck of the noise row. signoff supplies the cells, drawn blocks from their extractions.
+* tools/noise_rank.py ranks the device contributions that the hold runs write.
 
 * Supplies and references
 Vdd vdd 0 {vdd}
@@ -131,11 +125,16 @@ foreach level 0.3 0.6 0.9
   destroy all
 
   * Integrate the noise at out in hold
-  noise v(hold_out) vhold_in0 dec 20 1k 100G
+  noise v(hold_out) vhold_in0 dec 20 1k 100G 1
   let hold_level = onoise_total * 1e6
   if hold_level > $hold_max
     set hold_max = $&hold_level
   end
+
+  * Keep every device's integrated share for the ranking
+  set filetype = ascii
+  set rawname = hold_{$level}.raw
+  write $rawname all
   echo "level $level V: track $track_level uV, hold $&hold_level uV"
   destroy all
 end
