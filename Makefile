@@ -93,6 +93,11 @@ build/extracted/%.merged.spice: build/gds/%.gds tools/merge_fingers.py
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
 
+# Extract the amplifier with wire resistance and simulate it on three netlists, outside CI
+.PHONY: rc-check
+rc-check: layout extracted
+	$(PYTHON) tools/rc_check.py
+
 # Pictures of the drawn blocks for the datasheet
 .PHONY: pictures
 pictures: layout

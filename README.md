@@ -65,7 +65,7 @@ The project needs these tools on PATH: `signoff` (the sign-off command, installe
 | `signoff sim signoff/muxsampler.toml model --corner tt` | Runs the block decks of benches/model at one corner, writes the model's parameters and runs the real-number model for 64 and 1024 held samples and one calibration. |
 | `make offset-sweep` | Calibrates the model over raw offsets of -25 mV to +25 mV in tenths of a search step, at five comparator offsets (doc/model.md). |
 
-`.ci/run` installs what CI needs and calls `make ci`. Other targets are `make logic-test` (the control testbench in Icarus), `make benches` (regenerates the decks), `make blocks` (the block decks of doc/blocks.md, outside CI), `make convergence` (the solver tolerance study of doc/convergence.md, outside CI; `python3 tools/convergence.py settle` runs its settle study), `make pictures` (the layout pictures in doc/) and `make cost` (the CPU time, time points and devices of one clock cycle at tt and ss_cold). The logic testbench around the model runs with `python3 tools/model_bench.py logic`, and the agreement of the model with the transistors with `signoff sim signoff/muxsampler.toml agreement --corner tt`.
+`.ci/run` installs what CI needs and calls `make ci`. Other targets are `make logic-test` (the control testbench in Icarus), `make benches` (regenerates the decks), `make blocks` (the block decks of doc/blocks.md, outside CI), `make rc-check` (the drawn amplifier extracted with wire resistance and simulated, outside CI, described in Block benches, section Wire resistance of the amplifier), `make convergence` (the solver tolerance study of doc/convergence.md, outside CI; `python3 tools/convergence.py settle` runs its settle study), `make pictures` (the layout pictures in doc/) and `make cost` (the CPU time, time points and devices of one clock cycle at tt and ss_cold). The logic testbench around the model runs with `python3 tools/model_bench.py logic`, and the agreement of the model with the transistors with `signoff sim signoff/muxsampler.toml agreement --corner tt`.
 
 ## Simulation cost
 

@@ -41,6 +41,7 @@ Print each figure from the control section with `echo "name = $&vector"`. The ru
 | pad_hd2 | pad_esd | 0.6 Vpp about 0.6 V at 4.84 MHz from 1 kOhm into the pad and 1 pF, ten periods after 2 us, with a linear copy of the path | tt, ss_hot, ss_cold, ff_cold |
 | track_hold | pad_esd, bootswitch (mux and S_flip), sampcap, th_switches, amp, bias, trimdac at code 64 | three cycles from 1 kOhm with the last hold stretched to 450 ns, the second cycle tracking vref through S_cal | tt, ss_hot, ss_cold, ff_cold |
 | trimdac_codes | trimdac, amp, bias | amplifier in a loop gain of two through equal rppd halves, all 128 codes | tt, ss_hot, ss_cold, ff_cold |
+| amp_offset | amp, bias, trimdac at code 64 | amplifier in unity gain with inp at 0.3 V and 2 pF on out, operating point and a temperature sweep from -40 C to 85 C | tt, ss_hot, ss_cold, ff_cold |
 | comparator | comparator, bias | 1 mV decisions of both signs, straight and swapped, from 200 Ohm and 2 pF, and a second comparator on a 2 pF node held through 100 MOhm for the kick | tt, ss_hot, ss_cold, ff_cold |
 | comparator_decision | comparator, bias | the decisions of the comparator deck alone, for the decision time row of the drawn comparator | tt, ss_hot, ss_cold, ff_cold |
 | clkgen | clkgen | 10 MHz clock, channel change 0.5 ns after a falling edge, cal, two skipped tracks (one with a strobe) and their release | tt, ss_hot, ss_cold, ff_cold |
@@ -264,6 +265,47 @@ python3 tools/run_blocks.py noise --jobs 1
 | `ibias_ua` | bias reference current of the hold amplifier (uA) | noise | 10.2 | 8.98 | 6.08 | 11.5 |  |
 
 The track figure is 0.3% to 1.0% below the kT/C of Cs alone, and the 1 kOhm source gives 57% to 66% of its power. The hold figure is about four times larger, so the amplifier, with its trim DAC and bias, sets the noise of the sample rather than the sampling capacitor. Both are largest at ss_hot and smallest at ss_cold, where the temperature is lowest. Over the three levels, which the run prints in its log, the track figure changes by less than 0.1% and the hold figure by less than 5%, with the largest hold figure at 0.3 V. The rppd check shows that the kit's poly resistor makes its thermal noise in `.noise`. Its ratio falls short of 1 only because the band ends at 100 GHz, which cuts more from the 200 Ohm resistor than from the 1 kOhm one.
+
+## Wire resistance of the amplifier
+
+CI simulates the drawn amplifier on Magic's extraction with capacitance only. Once for each drawing of the amplifier, outside CI, you extract it with wire resistance as well and simulate it against its schematic:
+
+```
+make rc-check
+```
+
+The target draws the blocks and makes the extractions of CI if they are missing, then runs `tools/rc_check.py`. The script writes a copy of `signoff/amp.toml` whose amp cell has `parasitics = "rc"` to `build/rc/extract.toml` and extracts the amplifier from it with `signoff extract` into `build/rc/extracted/amp.spice`. The netlist that CI simulates, `build/extracted/amp.spice`, is left as it is, and the script fails if it changes. It then runs these benches with `signoff sim`, on two cores:
+
+| Bench | Netlists of the amplifier | Corners |
+|---|---|---|
+| `amp_offset` | schematic, C extraction, RC extraction | tt, ss_hot, ss_cold, ff_cold |
+| `amp_loop` | schematic, C extraction, RC extraction | tt, ss_hot, ss_cold, ff_cold |
+| `stability` (whole channel) | RC extraction | ff_cold at 85 C and 1.08 V, as the row `stability_fast_hot_low` |
+
+The RC runs take the amplifier from configuration copies in `build/rc/` whose amp cell names the RC netlist with `extracted =`, which signoff accepts only when the netlist matches the schematic. In the stability run the other drawn blocks are the merged extractions of CI. The RC netlist is simulated one device a finger, because its fingers end on separate wire nodes and can't be merged. The offset deck is not a bench of `signoff/amp.toml`, so the script adds it to its own copies.
+
+The script prints every figure, the limits and the commands that it ran, and keeps them in `build/rc/table.md`, with the output of each command in `build/rc/logs/` and each run in `build/rc/runs/`. It exits non-zero when a run fails or prints no figure, and also when a limit is missed. The last line says which. The stability run of the whole channel takes most of the time.
+
+The `amp_offset` deck holds the amplifier in unity gain, with inn on out, inp on vcm (0.3 V), the trim DAC at code 64 and the 2 pF cap_cmim of `amp_loop`, so out sits at 0.3 V. It solves the operating point at the corner's temperature and then sweeps the temperature from -40 C to 85 C in 5 C steps at the corner's process and supply. Every run is without mismatch, so the schematic's offset is the systematic offset alone. The capacitance changes no DC level, so the C extraction must give the schematic's offset within a fraction of a microvolt. A larger difference there points at a device or a connection that differs, not at the wires.
+
+| Figure | Meaning | Limit |
+|---|---|---|
+| `offset_mv` | out minus inp at the corner's temperature (mV) |  |
+| `offset_cold_mv` | the same at -40 C (mV) |  |
+| `offset_hot_mv` | the same at 85 C (mV) |  |
+| `drift_uv_per_c` | offset at 85 C minus offset at -40 C, over 125 C, where the tt column is the drift at the typical process (uV/C) |  |
+| `drift_span_mv` | largest minus smallest offset over the sweep (mV) |  |
+| layout share | `offset_mv` of the RC extraction minus that of the schematic (mV) | within 0.3 mV either way at every corner |
+| `phase_margin_deg` (`amp_loop`) | phase margin of the amplifier alone, RC extraction (deg) | at least 55, as the row `phase_margin` |
+| `phase_margin_deg` (`stability`) | smallest margin of the hold and track loops of the channel, RC extraction (deg) | at least 55, as the row `stability_fast_hot_low` |
+
+The script also prints the share of the C extraction, the layout share of the cold, hot and drift figures, and the DC gain, unity-gain frequency and out level of `amp_loop` on each netlist. The limits of the two phase margins are read from the rows in `signoff/amp.toml` and `signoff/muxsampler.toml`.
+
+Magic's resistance extraction of the same layout is not repeatable node for node, because a coupling capacitor can land on another piece of the same net. Between two runs of `make rc-check` on the amplifier of commit 6fbdb52 the phase margins of `amp_loop` moved by 0.01 deg, so read the figures to about that step.
+
+### Results
+
+The table of figures has not been filled yet. It will be filled from a run of `make rc-check` on the redrawn amplifier, with the commit that it ran on.
 
 ## Budgets not met and checks left out
 
