@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Rank the device contributions to the hold noise of the noise bench.
-
-The noise bench writes the integrated noise of each hold run, one ASCII rawfile a level
-(hold_0.3.raw and so on), with every device's noise sources. This script takes the level with
-the largest total, adds each device's sources in power, checks that they add up to the total,
-and prints the ten largest devices with their nets, the share of each block, and the input
-pair's share of the hold noise power as the figure pair_share_pct.
-"""
+"""Device contributions to the hold noise"""
 
 import argparse
 import math
@@ -17,7 +10,6 @@ import sys
 
 TOTAL = re.compile(r"^v\(onoise_total(?:_(.*))?\)$")
 TOLERANCE = 1e-3
-RANKED = int(os.environ.get("NOISE_RANKED", "10"))
 
 
 class RankError(Exception):
@@ -142,6 +134,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="the run folder")
     parser.add_argument("--amp", default="xhold_amp", help="instance of the hold amplifier")
+    parser.add_argument("--ranked", type=int, default=10, help="devices to list")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.dir)
     try:
@@ -169,7 +162,7 @@ def main(argv=None):
     print(f"noise_rank: hold noise {total * 1e6:.1f} uV rms at out, held level {level} V, "
           f"{len(powers)} devices")
     ranked = sorted(powers.items(), key=lambda item: item[1], reverse=True)
-    for rank, (device, share) in enumerate(ranked[:RANKED], 1):
+    for rank, (device, share) in enumerate(ranked[:args.ranked], 1):
         print(f"noise_rank: {rank:2d}. {device} {describe(device, cells)}: "
               f"{math.sqrt(share) * 1e6:.1f} uV, {100 * share / power:.1f} %")
     blocks = {}
