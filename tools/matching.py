@@ -54,14 +54,11 @@ class Group:
 
 
 # Matched groups of the drawn blocks
-# The sinks and the mirror stand as misses until the amplifier is redrawn.
 GROUPS = [
     Group("amp", "input pair", "pmos", "source fold_a>pmos", "gate", "inn", "inp"),
     Group("comparator", "preamplifier input pair", "nmos", "gate inp>nmos", "gate"),
-    Group("amp", "folding sinks", "nmos", "source vss", "drain", "fold_a", "fold_b",
-          miss="design review G1: placed ABABAB between the cascodes, not common-centroid, no dummies"),
-    Group("amp", "top mirror", "pmos", "source vdd", "drain", "fold_a>nmos>pmos", "fold_b>nmos>pmos",
-          miss="design review G1: placed ABAB between the cascodes, not common-centroid, no dummies"),
+    Group("amp", "folding sinks", "nmos", "source vss", "drain", "fold_a", "fold_b"),
+    Group("amp", "top mirror", "pmos", "source vdd", "drain", "fold_a>nmos>pmos", "fold_b>nmos>pmos"),
 ]
 CELLS_WITHOUT_GROUPS = ("bootswitch", "sampcap")
 
