@@ -70,7 +70,7 @@ With the first layout of the comparator, 3 of the 6 calibration runs at ss_cold 
 
 ## The low-noise hold loop
 
-The held sample of the first amplifier carries 275 uV rms at tt and 287 uV at ss_hot, input-referred, against the 180 uV of the noise row. Its input pair makes only 21 % of the hold noise power. Four attempts at a low-noise hold loop were simulated on the schematic, each with the noise bench at tt and ss_hot (the deck of the noise row with the schematic netlists), `amp_loop` at ss_cold and at fast process, 85 C and 1.08 V, and `track_hold` at ss_cold, whose 0.3 V to 0.9 V hold step must settle to 60 uV within 40 ns.
+The held sample of the first amplifier carries 275 uV rms at tt and 287 uV at ss_hot, input-referred, against the 180 uV of the noise row. Its input pair makes only 21 % of the hold noise power. Five attempts at a low-noise hold loop were simulated on the schematic, each with the noise bench at tt and ss_hot (the deck of the noise row with the schematic netlists), `amp_loop` at ss_cold and at fast process, 85 C and 1.08 V, and `track_hold` at ss_cold, whose 0.3 V to 0.9 V hold step must settle to 60 uV within 40 ns.
 
 | Attempt | Noise at tt, ss_hot (uV rms) | Hold step at ss_cold (ns) | Phase margin (deg) | Amplifier current at tt (uA) |
 |---|---|---|---|---|
@@ -79,8 +79,9 @@ The held sample of the first amplifier carries 275 uV rms at tt and 287 uV at ss
 | 2. As 1 without the filter on the load's gate, sinks at 150 uA | 177, 194 | 48.3 | 74.2, 70.6 | 629 |
 | 3. As 2 with a wide output NMOS, a lower folding node, a 550 Ohm zero resistor and 2 pF on the load's gate | 168, 176 | 43.0 | 67.6, 63.8 | 618 |
 | 4. As 3 with 300 uA in the output stage, 150 uA in the tail and the load's gate coupled to first through 0.5 pF (class AB) | 168, 175 | 41.2, and 106 for the step from the park level to 0.3 V | 78.5, 75.1 | 664 |
+| 5. As 3 with 300 uA in the output stage and 150 uA in the tail, without the zero resistor, the Miller capacitor (1.5 pF) from out to fold_b (cascode compensation) | 531, 443 | 76.0 | 90.0, 77.4 | 664 |
 
-In the first attempt the out step kicked the filtered gate of the output load through its gate-drain capacitance, and the 20 kOhm filter let that kick recover with a 46 ns time constant, so no step settled within 100 ns. Before the top mirror was made of small devices its degenerated diode also put a pole near the unity-gain frequency, which cut that frequency from 90 MHz to 64 MHz at tt. In the other attempts the step is limited by slewing. At ss_cold the output stage charges the 2 pF array and the Miller capacitor from about 60 % of its typical current, and 1.7 pF in place of 1 pF makes that 20 % slower. The sinks, which must carry the slewing current of the Miller capacitor, also fall into triode at ss_cold, where the folding nodes sit at 0.16 V. Meeting 40 ns with 1.7 pF needs about 100 uA more in the output stage and the sinks at tt, which puts the power above 0.9 mW. In the fourth attempt the coupling capacitor keeps the load's gate charge from a step, and the 1 MOhm bias resistor releases it over microseconds.
+In the first attempt the out step kicked the filtered gate of the output load through its gate-drain capacitance, and the 20 kOhm filter let that kick recover with a 46 ns time constant, so no step settled within 100 ns. Before the top mirror was made of small devices its degenerated diode also put a pole near the unity-gain frequency, which cut that frequency from 90 MHz to 64 MHz at tt. In the other attempts the step is limited by slewing. At ss_cold the output stage charges the 2 pF array and the Miller capacitor from about 60 % of its typical current, and 1.7 pF in place of 1 pF makes that 20 % slower. The sinks, which must carry the slewing current of the Miller capacitor, also fall into triode at ss_cold, where the folding nodes sit at 0.16 V. Meeting 40 ns with 1.7 pF needs about 100 uA more in the output stage and the sinks at tt, which puts the power above 0.9 mW. In the fourth attempt the coupling capacitor keeps the load's gate charge from a step, and the 1 MOhm bias resistor releases it over microseconds. In the fifth, the capacitor on fold_b doubled the unity-gain frequency (122 MHz at ss_cold) with no resistor to shape it, and the noise at out peaked to 443 uV to 531 uV.
 
 Once the sinks and the mirror are degenerated, the noise that is left comes from the output stage and the compensation. At ss_hot in the third attempt the pair gives 89 uV, the zero resistor 64 uV, the output load 56 uV, S_sum 48 uV, the load's bias diode 41 uV and the output NMOS 40 uV. The output stage's share goes as kT/C_L times the ratio of the load's transconductance to the output NMOS's, and the zero resistor adds a kT/C term of its own.
 
