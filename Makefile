@@ -99,9 +99,13 @@ rc-check: layout extracted
 	$(PYTHON) tools/rc_check.py
 
 # Pictures of the drawn blocks for the datasheet
+# The amplifier is drawn 1200 pixels wide, because at 800 its device rows run together.
+PICTURE_WIDTH = 800
+PICTURE_WIDTH_amp = 1200
+
 .PHONY: pictures
 pictures: layout
-	for cell in $(LAYOUTS); do $${PYTHON_EXE:-/opt/eda/bin/python3} tools/layout_png.py build/gds/$$cell.gds doc/layout_$$cell.png 800 || exit 1; done
+	$(foreach cell,$(LAYOUTS),$${PYTHON_EXE:-/opt/eda/bin/python3} tools/layout_png.py build/gds/$(cell).gds doc/layout_$(cell).png $(or $(PICTURE_WIDTH_$(cell)),$(PICTURE_WIDTH)) &&) true
 
 # Check LU.b and wide-metal spacing on the drawn blocks
 .PHONY: rules

@@ -144,17 +144,31 @@ proc dummy {row name x net} {
     place $row D${name}_$index $type $x $w $l $nf [lrepeat [expr {$nf + 1}] $net] dummy
 }
 
-# Place the folding sinks in two rows, ABBAAB over BAABBA between dummies
-# Each unit of the schematic is drawn as two halves of three fingers.
-foreach {row sequence} {sink1 {A B B A A B} sink2 {B A A B B A}} {
-    set x 5.0
-    set x [dummy $row MN1 $x vss]
-    foreach side $sequence { set x [part $row [expr {$side eq "A" ? "MN1" : "MN2"}] $x] }
-    set x [dummy $row MN1 $x vss]
-    set sinkend($row) $x
+# Place a row of parts in order from x, where D is a dummy of the matched device on net
+# Return the x of the next device and the names placed, from the left.
+proc lineup {row x order matched net} {
+    set names {}
+    foreach name $order {
+        if {$name eq "D"} {
+            set x [dummy $row $matched $x $net]
+            lappend names D${matched}_$::dummycount($matched)
+        } else {
+            set x [part $row $name $x]
+            lappend names ${name}_$::partcount($name)
+        }
+    }
+    list $x $names
 }
-foreach row {sink1 sink2} {
-    guard $row n DMN1_[expr {$row eq "sink1" ? 1 : 3}] DMN1_[expr {$row eq "sink1" ? 2 : 4}] vss
+
+# Place the folding sinks in two rows, ABBAAB below BAABBA, between dummies
+# Each unit of the schematic is drawn as two halves of three fingers.
+set sinkorder {
+    sink1 {D MN1 MN2 MN2 MN1 MN1 MN2 D}
+    sink2 {D MN2 MN1 MN1 MN2 MN2 MN1 D}
+}
+foreach {row order} $sinkorder {
+    lassign [lineup $row 5.0 $order MN1 vss] sinkend($row) names
+    guard $row n [lindex $names 0] [lindex $names end] vss
 }
 
 # Place the output NMOS at the right of the sinks, in rings of its own return
@@ -193,13 +207,8 @@ foreach {row items} $rowitems {
 }
 
 # Place the top mirror ABBA between dummies, with its cascodes at the ends
-set x 5.0
-set x [part mirror MC3 $x]
-set x [dummy mirror MM1 $x vdd]
-foreach name {MM1 MM2 MM2 MM1} { set x [part mirror $name $x] }
-set x [dummy mirror MM1 $x vdd]
-set x [part mirror MC4 $x]
-guard mirror p MC3_1 MC4_1 vdd
+lassign [lineup mirror 5.0 {MC3 D MM1 MM2 MM2 MM1 D MC4} MM1 vdd] x names
+guard mirror p [lindex $names 0] [lindex $names end] vdd
 
 # Place the NMOS bias at the left of the input pair, beside the vbn filter
 set x 5.0
@@ -211,14 +220,14 @@ set pairx [expr {max($pairx, $x) + 2.4}]
 guard pair1 n MB8_1 MB1_2 vss
 guard pair2 n MB7_1 MB4_1 vss
 
-# Place the input pair, ABBA over BAAB with a dummy at each end, in a well on tail
-foreach {row sequence} {pair1 {MP1 MP2 MP2 MP1} pair2 {MP2 MP1 MP1 MP2}} {
-    set x [dummy $row MP1 $pairx tail]
-    set firstname($row) DMP1_$dummycount(MP1)
-    foreach name $sequence { set x [part $row $name $x] }
-    set x [dummy $row MP1 $x tail]
-    guard $row p $firstname($row) DMP1_$dummycount(MP1) tail
-    set right($row) $x
+# Place the input pair, ABBA below BAAB with a dummy at each end, in a well on tail
+set pairorder {
+    pair1 {D MP1 MP2 MP2 MP1 D}
+    pair2 {D MP2 MP1 MP1 MP2 D}
+}
+foreach {row order} $pairorder {
+    lassign [lineup $row $pairx $order MP1 tail] right($row) names
+    guard $row p [lindex $names 0] [lindex $names end] tail
 }
 
 # Place the NMOS cascodes and the PMOS cascode bias right of the pair
@@ -366,10 +375,10 @@ foreach device $devices {
 }
 
 # Set the supply straps, Metal4 columns at both ends of the rows, and the out bus
-# Each strap is 1 um wide. The amplifier draws at most 0.70 mA (ff, 85 C, 1.32 V), and
-# SG13G2 Process Specification, section 2.15, allows 2 mA/um on Metal2 to Metal5 (JMAXM4,
-# JMAXM5, w > 0.3 um) and 0.4 mA a via for 11 years at 105 C, so a strap runs at 0.70 mA/um,
-# 35 % of the limit, and every supply joint has at least four vias.
+# Each strap is 1 um wide. The amplifier returns at most 0.81 mA (ff, 85 C, 1.32 V, deck
+# amp_supply), and SG13G2 Process Specification, section 2.15, allows 2 mA/um on Metal2 to
+# Metal5 (JMAXM4, JMAXM5, w > 0.3 um) and 0.4 mA a via for 11 years at 105 C, so a strap runs
+# at 0.81 mA/um, 41 % of the limit, and every supply joint has at least four vias.
 # The output NMOS returns on its own strap, which meets the main vss strap only at the pin.
 proc stops {key} {
     set found {}

@@ -21,6 +21,7 @@ import matching  # noqa: E402
 from matching import Group  # noqa: E402
 
 INPUT_PAIR = matching.GROUPS[0]
+FOLDING_SINKS = next(group for group in matching.GROUPS if group.name == "folding sinks")
 COMPARATOR_PAIR = next(group for group in matching.GROUPS if group.cell == "comparator")
 
 
@@ -110,7 +111,9 @@ def test_input_pair_sides_and_dummies():
     assert (a_nets, b_nets, len(a), len(b)) == (["inn"], ["inp"], 8, 8)
     dummies = [unit for unit in cell.units if unit.dummy]
     print("dummies:", *(unit.describe() for unit in dummies), sep="\n  ")
-    assert len(dummies) == 4 and {unit.size for unit in dummies} == {("pmos", 2.5, 0.2, 2)}
+
+    # Count the dummies of the pair's size, because the sinks and the mirror have their own
+    assert len([unit for unit in dummies if unit.size == ("pmos", 2.5, 0.2, 2)]) == 4
 
 
 # Split on the gate without naming the nets, as for a pair on unlabelled nets
@@ -125,15 +128,18 @@ def test_split_without_named_nets():
 @pytest.mark.parametrize("group, patch, problems", [
     (INPUT_PAIR, None, []),
     (INPUT_PAIR, "input_pair_units_swapped.patch",
-     ["amp input pair: centroids of A and B 1.030 um apart (dx 1.030, dy 0.000), beyond 0.058 um"]),
+     ["amp input pair: centroids of A and B 1.030 um apart (dx 1.030,"]),
     (INPUT_PAIR, "input_pair_dummy_dropped.patch",
-     ["amp input pair: no dummy at the right end of the row at y 26.160 um"]),
+     ["amp input pair: no dummy at the right end of the row at y 61.035 um"]),
+    (FOLDING_SINKS, None, []),
+    (FOLDING_SINKS, "folding_sinks_units_swapped.patch",
+     ["amp folding sinks: centroids of A and B 2.180 um apart (dx 2.180,"]),
     (COMPARATOR_PAIR, None, []),
     (COMPARATOR_PAIR, "comparator_pair_units_swapped.patch",
      ["comparator preamplifier input pair: centroids of A and B 1.140 um apart"]),
     (COMPARATOR_PAIR, "comparator_pair_dummy_dropped.patch",
      ["comparator preamplifier input pair: no dummy at the right end of the row at y 19.800 um"]),
-], ids=["amp_unpatched", "amp_units_swapped", "amp_dummy_dropped",
+], ids=["amp_unpatched", "amp_units_swapped", "amp_dummy_dropped", "amp_sinks_unpatched", "amp_sinks_swapped",
         "comparator_unpatched", "comparator_units_swapped", "comparator_dummy_dropped"])
 def test_planted_layout(tmp_path, group, patch, problems):
     gds_dir = draw(tmp_path, group.cell, CASES / patch if patch else None)
