@@ -166,8 +166,8 @@ The channel with bootswitch, sampcap and amp drawn, the real-number model, contr
    * - G1
      - The amplifier's folding sinks are placed ABABAB and its top mirror ABAB, and every NMOS source returns on one 0.32 um Metal3 track with its pin at one end. On a resistance extraction the drawn amplifier has -3.48 mV of offset at tt against -1.48 mV for its schematic, and the layout's share drifts by 0.5 mV over temperature.
      - major
-     - Open. The amplifier is redrawn with common-centroid sinks and mirror, dummies, a separate output return and sized straps.
-     - The matching test of the drawn blocks (``tests/test_matching.py``) reads each GDS, extracts its devices and compares the centroids of the A and B units of every matched group and the dummies at the ends of its row. The amplifier's input pair passes. Its sinks and mirror stand as listed misses (strict expected failures) and in the pending list as ``amp-common-centroid``. Planted patches that swap two units of the input pair and drop a dummy fail the test.
+     - Open. The amplifier is redrawn with common-centroid sinks (ABBAAB and BAABBA) and mirror (ABBA) between dummies, an output return on its own strap and 1 um supply straps on Metal4 and Metal5. The offset of the redrawn amplifier on a resistance extraction is not simulated yet.
+     - The matching test of the drawn blocks (``tests/test_matching.py``) reads each GDS, extracts its devices and compares the centroids of the A and B units of every matched group and the dummies at the ends of its row. The amplifier's input pair, sinks and mirror pass. Planted patches that swap two units of the input pair, drop a dummy of the pair and swap two sink units fail the test. ``make rc-check`` gives the offset on the resistance extraction.
    * - G2
      - Wire resistance in the amplifier's output path costs 4 to 6 degrees of phase margin (54.0 degrees at ff, 85 C and 1.08 V).
      - major

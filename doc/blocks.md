@@ -2,7 +2,7 @@
 
 The block benches simulate one analog block, or the few blocks that a figure needs, at the corners of the specification. Each deck in `benches/blocks/` includes the schematic netlists from `netlist/`, with their estimated wire loads, and drives them through real source impedances and standard-cell buffers. The decks back the block budgets of the design and the findings of the design review. They are not part of CI and decide no row of the specification, which only `signoff run` does.
 
-Every figure on this page comes from the schematic. The results were produced by `make blocks`, and the noise figures and the figures at the crossings by the commands in their sections.
+Every figure on this page comes from the schematic, apart from those of the section Layout of the amplifier. The results were produced by `make blocks`, and the noise figures, the layout figures and the figures at the crossings by the commands in their sections.
 
 ## Running the benches
 
@@ -24,7 +24,7 @@ python3 tools/run_blocks.py track_hold --corners ss_cold
 | ff_cold | ff | bcs | -40 C | 1.32 V |
 | ff_hot | ff | bcs | 85 C | 1.32 V |
 
-The 33 runs of the other decks take about 10 minutes on three cores, and the four runs of `noise` take 80 s on one. The longest decks are `track_hold` (three transients of the channel with the amplifier) and `trimdac_codes` (128 operating points).
+The 36 runs of the other decks take about 10 minutes on three cores, and the four runs of `noise` take 80 s on one. The longest decks are `track_hold` (three transients of the channel with the amplifier) and `trimdac_codes` (128 operating points).
 
 ## Writing a deck
 
@@ -42,6 +42,7 @@ Print each figure from the control section with `echo "name = $&vector"`. The ru
 | track_hold | pad_esd, bootswitch (mux and S_flip), sampcap, th_switches, amp, bias, trimdac at code 64 | three cycles from 1 kOhm with the last hold stretched to 450 ns, the second cycle tracking vref through S_cal | tt, ss_hot, ss_cold, ff_cold |
 | trimdac_codes | trimdac, amp, bias | amplifier in a loop gain of two through equal rppd halves, all 128 codes | tt, ss_hot, ss_cold, ff_cold |
 | amp_offset | amp, bias, trimdac at code 64 | amplifier in unity gain with inp at 0.3 V and 2 pF on out, operating point and a temperature sweep from -40 C to 85 C | tt, ss_hot, ss_cold, ff_cold |
+| amp_supply | amp, bias, trimdac at code 64 | the amplifier of `amp_offset` on its own supply and return, operating point and a temperature sweep from -40 C to 85 C | tt, ff_cold, ff_hot |
 | comparator | comparator, bias | 1 mV decisions of both signs, straight and swapped, from 200 Ohm and 2 pF, and a second comparator on a 2 pF node held through 100 MOhm for the kick | tt, ss_hot, ss_cold, ff_cold |
 | comparator_decision | comparator, bias | the decisions of the comparator deck alone, for the decision time row of the drawn comparator | tt, ss_hot, ss_cold, ff_cold |
 | clkgen | clkgen | 10 MHz clock, channel change 0.5 ns after a falling edge, cal, two skipped tracks (one with a strobe) and their release | tt, ss_hot, ss_cold, ff_cold |
@@ -265,6 +266,37 @@ python3 tools/run_blocks.py noise --jobs 1
 | `ibias_ua` | bias reference current of the hold amplifier (uA) | noise | 10.2 | 8.98 | 6.08 | 11.5 |  |
 
 The track figure is 0.3% to 1.0% below the kT/C of Cs alone, and the 1 kOhm source gives 57% to 66% of its power. The hold figure is about four times larger, so the amplifier, with its trim DAC and bias, sets the noise of the sample rather than the sampling capacitor. Both are largest at ss_hot and smallest at ss_cold, where the temperature is lowest. Over the three levels, which the run prints in its log, the track figure changes by less than 0.1% and the hold figure by less than 5%, with the largest hold figure at 0.3 V. The rppd check shows that the kit's poly resistor makes its thermal noise in `.noise`. Its ratio falls short of 1 only because the band ends at 100 GHz, which cuts more from the 200 Ohm resistor than from the 1 kOhm one.
+
+## Layout of the amplifier
+
+The amplifier is drawn by `layout/amp.tcl` from a table of its schematic devices. Each device is placed as one or more parts of equal fingers, and LVS joins the parts again. Nine rows of devices lie between routing channels of Metal3 tracks, with Metal2 stubs down to the devices and Metal4 risers between channels. CS and CF are placed left of the rows, and CC, RZ and CB right of them. The whole block, capacitors included, measures 147.05 um by 73.7 um (10,838 um2, aspect 1.995).
+
+| Rows, from the bottom | Devices |
+|---|---|
+| sink1, sink2 | The folding sinks, MN1 (A, on fold_a) and MN2 (B, on fold_b), ABBAAB in the lower row and BAABBA in the upper. Each unit of the schematic is drawn as two halves of three fingers, and both rows end in a dummy of that size at each side. The output NMOS MO1 is placed right of the sinks in both rows, in guard rings on its own return. |
+| out1 to out4 | The output PMOS MO2 in four parts at the right, with MB13, MB2, MB3, MB5 and the three parts of the tail MT at the left. |
+| mirror | The top mirror, MM1 (A) and MM2 (B), ABBA between two dummies, with the cascodes MC3 and MC4 at the ends. |
+| pair1, pair2 | The input pair, MP1 (A, on inn) and MP2 (B, on inp), ABBA in the lower row and BAAB in the upper, with a dummy at each end of both rows, in an n-well on tail. The NMOS bias is placed at the left, and MC1, MC2, MB9 and MB10 at the right. |
+
+Every terminal of a dummy is on the net of its ring: vss for the sinks, vdd for the mirror and tail for the pair. The order of each matched row, dummies included, is a list in the script (for example `{D MP1 MP2 MP2 MP1 D}`). The matching test of the drawn blocks (`tests/test_matching.py`) checks the centroids and end dummies of the three groups on the GDS. Its planted layouts swap two units of the input pair, drop the right-hand dummy of the pair's upper row and swap two sink units, and each must fail.
+
+vdd and vss come down both ends of the rows on Metal4 straps 1 um wide, which reach every track of their net. A Metal5 strap 1 um wide joins the two vdd straps above the rows, with a vdd pin at each end. MO1 returns on a Metal4 strap of its own, placed between the rows and the right-hand vss strap. The Metal5 vss strap below the rows runs from the left-hand vss strap to the foot of the output return, with a vss pin at each end, so the output return meets vss only at the right-hand pin and the output current does not flow in the return of the sinks and the bias. Note that the Metal5 vss strap stops short of the right-hand vss strap, whose four vias at its foot land on a Metal5 pad of their own, so that strap reaches the pins through the Metal3 tracks and the left-hand strap.
+
+The straps are sized from SG13G2 Process Specification, section 2.15, which allows 2 mA/um on Metal2 to Metal5 for lines wider than 0.3 um and 0.4 mA a via, for 11 years at 105 C. The amplifier returns at most 0.81 mA on vss, at ff, 85 C and 1.32 V, so a 1 um strap that carried all of it would run at 41 % of the limit. Every joint of a Metal4 and a Metal5 strap has four vias, 0.20 mA a via at most.
+
+out runs from the output devices to CC and to the out pin on a Metal4 bus 2 um wide. The vbn filter is drawn inside the block. XRF (rppd, 0.5 um by 95 um) lies on its side below the bottom channel as two halves of 47.5 um joined at their right ends, and XCF (cap_cmim, 25.8 um) is placed above CS.
+
+| Figure | Value | Command |
+|---|---|---|
+| size | 147.05 um by 73.7 um | `$PYTHON_EXE -c "import klayout.db as db; l = db.Layout(); l.read('build/gds/amp.gds'); print(l.top_cell().dbbox())"` |
+| area | 10,838 um2 | `signoff run signoff/amp.toml --only drc,lvs` (`amp.area_um2`) |
+| DRC and LVS | pass | `signoff run signoff/amp.toml --only drc,lvs` |
+| LU.b and wide-metal spacing | 0 violations | `make rules` |
+| A minus B centroid, pair, sinks and mirror | 0.000 um (tolerance 0.058, 0.188 and 0.088 um) | `python3 tools/matching.py amp` |
+| largest supply current, vdd and vss | 0.794 mA and 0.810 mA at ff_hot | `python3 tools/run_blocks.py amp_supply` |
+| phase margin in unity gain with 2 pF | 62.5, 61.6, 61.4 and 62.1 deg at tt, ss_hot, ss_cold and ff_cold | `signoff sim signoff/amp.toml amp_loop --corner CORNER` |
+
+These figures come from commit d847c75, after `make rtl layout extracted`. The phase margin is simulated on Magic's extraction of the drawn amplifier with capacitance only. At tt the amplifier draws 0.533 mA from vdd and returns 0.548 mA on vss, because the trim DAC's current into the folding nodes returns through the sinks.
 
 ## Wire resistance of the amplifier
 

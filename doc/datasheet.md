@@ -160,16 +160,16 @@ The figures of the model come from the CI run named above, and those of the offs
 
 ## Layout
 
-The sampling capacitor, the bootstrapped switch, the amplifier and the comparator are drawn by the Magic scripts in layout/ from the kit's device generators (`make layout`). Each has its own sign-off configuration, which requires zero errors in the kit's DRC deck, an LVS match and one row on the block alone, simulated on its extraction: the capacitance of sampcap, the Ron change of bootswitch over 0.3 V to 0.9 V, the phase margin of amp in unity gain with 2 pF, and the decision time of the comparator for 1 mV. The amplifier's input pair is common-centroid (ABBA over BAAB) with dummy devices at both ends of each row, and its folding sinks and top mirror are interdigitated but not yet common-centroid. The comparator's preamplifier input pair is one row, ABBAABBA between dummies, its latch and its wiring are mirror-symmetric, inp and inm run as a pair between two vss tracks, and its analog and logic supply returns join only at the pins. A test of the drawn blocks (`tests/test_matching.py`) extracts the devices from each GDS and checks the centroids and end dummies of every matched group. tools/layout_rules.py also checks LU.b and the wide-metal spacing rules on each GDS (`make rules`).
+The sampling capacitor, the bootstrapped switch, the amplifier and the comparator are drawn by the Magic scripts in layout/ from the kit's device generators (`make layout`). Each has its own sign-off configuration, which requires zero errors in the kit's DRC deck, an LVS match and one row on the block alone, simulated on its extraction: the capacitance of sampcap, the Ron change of bootswitch over 0.3 V to 0.9 V, the phase margin of amp in unity gain with 2 pF, and the decision time of the comparator for 1 mV. The amplifier's input pair, folding sinks and top mirror are common-centroid with a dummy at each end of every row, its output stage returns on a strap of its own, and its supplies run on Metal4 and Metal5 straps 1 um wide with a pin at each end (Block benches, section Layout of the amplifier). The comparator's preamplifier input pair is one row, ABBAABBA between dummies, its latch and its wiring are mirror-symmetric, inp and inm run as a pair between two vss tracks, and its analog and logic supply returns join only at the pins. A test of the drawn blocks (`tests/test_matching.py`) extracts the devices from each GDS and checks the centroids and end dummies of every matched group. tools/layout_rules.py also checks LU.b and the wide-metal spacing rules on each GDS (`make rules`).
 
 | Block | Area | Row on the block alone |
 |---|---|---|
 | sampcap | 891 um2 | capacitance 0.90 pF to 1.10 pF over the corners |
 | bootswitch | 1,088 um2 | Ron change 7.7 Ohm to 26.7 Ohm over the corners |
-| amp | 9,186 um2 | phase margin 61.7 deg to 62.6 deg over the corners |
+| amp | 10,838 um2 | phase margin 61.4 deg to 62.5 deg over the corners |
 | comparator | 4,341 um2 | decision time for 1 mV 0.61 ns to 1.71 ns over the corners |
 
-The figures come from `signoff run` on signoff/sampcap.toml, signoff/bootswitch.toml, signoff/amp.toml and signoff/comparator.toml before the whole CI run.
+The figures of sampcap, bootswitch and comparator come from `signoff run` on signoff/sampcap.toml, signoff/bootswitch.toml and signoff/comparator.toml before the whole CI run. The amplifier was redrawn after that run, and its figures come from `signoff run signoff/amp.toml --only drc,lvs` and `signoff sim signoff/amp.toml amp_loop` at each corner on commit d847c75, which are not a sign-off.
 
 ![Sampling capacitor](layout_sampcap.png)
 

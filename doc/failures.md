@@ -85,3 +85,7 @@ In the first attempt the out step kicked the filtered gate of the output load th
 Once the sinks and the mirror are degenerated, the noise that is left comes from the output stage and the compensation. At ss_hot in the third attempt the pair gives 89 uV, the zero resistor 64 uV, the output load 56 uV, S_sum 48 uV, the load's bias diode 41 uV and the output NMOS 40 uV. The output stage's share goes as kT/C_L times the ratio of the load's transconductance to the output NMOS's, and the zero resistor adds a kT/C term of its own.
 
 The fix that was kept is the filter on vbn inside the amplifier (50 kOhm and 1 pF), which removes the bias's share and leaves the dynamics alone. It gives 265 uV at tt and 271 uV at ss_hot, and the hold step settles in 37.1 ns at ss_cold. The noise row stays open with that figure. A hold loop that meets both figures needs a different output stage or compensation, for example cascode compensation without the zero resistor and a class AB output stage whose bias holds through a step.
+
+## Supply current of the amplifier's straps
+
+The supply straps of the redrawn amplifier were sized for 0.70 mA, a figure that no deck of the amplifier alone gave. The `amp_supply` deck feeds the amplifier from its own supply and return and gives 0.794 mA from vdd and 0.810 mA on vss at ff, 85 C and 1.32 V, because the trim DAC's current into the folding nodes also returns through the sinks. A 1 um strap then runs at 41 % of the 2 mA/um limit of SG13G2 Process Specification, section 2.15, in place of 35 %, and each four-via joint at 0.20 mA a via against 0.4 mA. The straps stay as drawn, and the layout script and Block benches, section Layout of the amplifier, give the measured current.
