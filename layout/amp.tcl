@@ -379,7 +379,8 @@ foreach device $devices {
 # amp_supply), and SG13G2 Process Specification, section 2.15, allows 2 mA/um on Metal2 to
 # Metal5 (JMAXM4, JMAXM5, w > 0.3 um) and 0.4 mA a via for 11 years at 105 C, so a strap runs
 # at 0.81 mA/um, 41 % of the limit, and every supply joint has at least four vias.
-# The output NMOS returns on its own strap, which meets the main vss strap only at the pin.
+# The output NMOS returns on its own strap, which joins the Metal5 vss strap at its right end, beside
+# the pin, so the output current does not pass the sinks.
 proc stops {key} {
     set found {}
     foreach stop [lsort -unique $::tracksof([lindex [split $key #] 0])] {
@@ -747,7 +748,7 @@ proc vias {type x1 y1 x2 y2} {
 set top [expr {$first([expr {$channelcount - 1}]) + $trackcount([expr {$channelcount - 1}]) * $pitch + 0.5}]
 set bottom -2.6
 set half [expr {$strapwidth / 2}]
-rect metal5 [expr {$left(vss) - $half}] $bottom [expr {$strap(vss#out) + $half}] [expr {$bottom + $strapwidth}]
+rect metal5 [expr {$left(vss) - $half}] $bottom [expr {$strap(vss) + $half}] [expr {$bottom + $strapwidth}]
 rect metal5 [expr {$left(vdd) - $half}] $top [expr {$strap(vdd) + $half}] [expr {$top + $strapwidth}]
 foreach {x level} [list $left(vss) $bottom $strap(vss) $bottom $strap(vss#out) $bottom $left(vdd) $top $strap(vdd) $top] {
     set low [tcl::mathfunc::min {*}[lmap column $columns {
@@ -877,7 +878,7 @@ port make [incr index]
 set made {}
 foreach {net x1 x2 y layer} [list \
     vss [expr {$left(vss) - $half}] [expr {$left(vss) + $half}] [expr {$bottom + $half}] metal5 \
-    vss [expr {$strap(vss#out) - $half}] [expr {$strap(vss#out) + $half}] [expr {$bottom + $half}] metal5 \
+    vss [expr {$strap(vss) - $half}] [expr {$strap(vss) + $half}] [expr {$bottom + $half}] metal5 \
     vdd [expr {$left(vdd) - $half}] [expr {$left(vdd) + $half}] [expr {$top + $half}] metal5 \
     vdd [expr {$strap(vdd) - $half}] [expr {$strap(vdd) + $half}] [expr {$top + $half}] metal5] {
     box values [format %.3fum $x1] [format %.3fum [expr {$y - 0.2}]] [format %.3fum $x2] [format %.3fum [expr {$y + 0.2}]]

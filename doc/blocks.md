@@ -280,7 +280,7 @@ The amplifier is drawn by `layout/amp.tcl` from a table of its schematic devices
 
 Every terminal of a dummy is on the net of its ring: vss for the sinks, vdd for the mirror and tail for the pair. The order of each matched row, dummies included, is a list in the script (for example `{D MP1 MP2 MP2 MP1 D}`). The matching test of the drawn blocks (`tests/test_matching.py`) checks the centroids and end dummies of the three groups on the GDS. Its planted layouts swap two units of the input pair, drop the right-hand dummy of the pair's upper row and swap two sink units, and each must fail.
 
-vdd and vss come down both ends of the rows on Metal4 straps 1 um wide, which reach every track of their net. A Metal5 strap 1 um wide joins the two vdd straps above the rows, with a vdd pin at each end. MO1 returns on a Metal4 strap of its own, placed between the rows and the right-hand vss strap. The Metal5 vss strap below the rows runs from the left-hand vss strap to the foot of the output return, with a vss pin at each end, so the output return meets vss only at the right-hand pin and the output current does not flow in the return of the sinks and the bias. Note that the Metal5 vss strap stops short of the right-hand vss strap, whose four vias at its foot land on a Metal5 pad of their own, so that strap reaches the pins through the Metal3 tracks and the left-hand strap.
+vdd and vss come down both ends of the rows on Metal4 straps 1 um wide, which reach every track of their net. A Metal5 strap 1 um wide joins the two vdd straps above the rows, with a vdd pin at each end. MO1 returns on a Metal4 strap of its own, placed between the rows and the right-hand vss strap. The Metal5 vss strap below the rows runs from the left-hand vss strap past the foot of the output return to the right-hand vss strap, with a vss pin at each end. The output return joins it beside the right-hand pin, so the output current does not flow in the return of the sinks and the bias.
 
 The straps are sized from SG13G2 Process Specification, section 2.15, which allows 2 mA/um on Metal2 to Metal5 for lines wider than 0.3 um and 0.4 mA a via, for 11 years at 105 C. The amplifier returns at most 0.81 mA on vss, at ff, 85 C and 1.32 V, so a 1 um strap that carried all of it would run at 41 % of the limit. Every joint of a Metal4 and a Metal5 strap has four vias, 0.20 mA a via at most.
 
