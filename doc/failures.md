@@ -70,7 +70,7 @@ With the first layout of the comparator, 3 of the 6 calibration runs at ss_cold 
 
 ## The low-noise hold loop
 
-The held sample of the first amplifier carries 275 uV rms at tt and 287 uV at ss_hot, input-referred, against the 180 uV of the noise row. Its input pair makes only 21 % of the hold noise power. Five attempts at a low-noise hold loop were simulated on the schematic, each with the noise bench at tt and ss_hot (the deck of the noise row with the schematic netlists), `amp_loop` at ss_cold and at fast process, 85 C and 1.08 V, and `track_hold` at ss_cold, whose 0.3 V to 0.9 V hold step must settle to 60 uV within 40 ns.
+The held sample of the first amplifier carries 275 uV rms at tt and 287 uV at ss_hot, input-referred, against the 180 uV of the noise row. Its input pair makes only 21 % of the hold noise power. Six attempts at a low-noise hold loop were simulated on the schematic, each with the noise bench at tt and ss_hot (the deck of the noise row with the schematic netlists), `amp_loop` at ss_cold and at fast process, 85 C and 1.08 V, and `track_hold` at ss_cold, whose 0.3 V to 0.9 V hold step must settle to 60 uV within 40 ns.
 
 | Attempt | Noise at tt, ss_hot (uV rms) | Hold step at ss_cold (ns) | Phase margin (deg) | Amplifier current at tt (uA) |
 |---|---|---|---|---|
@@ -80,10 +80,13 @@ The held sample of the first amplifier carries 275 uV rms at tt and 287 uV at ss
 | 3. As 2 with a wide output NMOS, a lower folding node, a 550 Ohm zero resistor and 2 pF on the load's gate | 168, 176 | 43.0 | 67.6, 63.8 | 618 |
 | 4. As 3 with 300 uA in the output stage, 150 uA in the tail and the load's gate coupled to first through 0.5 pF (class AB) | 168, 175 | 41.2, and 106 for the step from the park level to 0.3 V | 78.5, 75.1 | 664 |
 | 5. As 3 with 300 uA in the output stage and 150 uA in the tail, without the zero resistor, the Miller capacitor (1.5 pF) from out to fold_b (cascode compensation) | 531, 443 | 76.0 | 90.0, 77.4 | 664 |
+| 6. As 3 with the pair's units 16 um wide, 190 uA in the tail, 160 uA in each side's sinks, no bypass on vsink and S_sum twice as wide | 162, 168 | 38.9 | 62.7, 58.2 | 630 |
 
 In the first attempt the out step kicked the filtered gate of the output load through its gate-drain capacitance, and the 20 kOhm filter let that kick recover with a 46 ns time constant, so no step settled within 100 ns. Before the top mirror was made of small devices its degenerated diode also put a pole near the unity-gain frequency, which cut that frequency from 90 MHz to 64 MHz at tt. In the other attempts the step is limited by slewing. At ss_cold the output stage charges the 2 pF array and the Miller capacitor from about 60 % of its typical current, and 1.7 pF in place of 1 pF makes that 20 % slower. The sinks, which must carry the slewing current of the Miller capacitor, also fall into triode at ss_cold, where the folding nodes sit at 0.16 V. Meeting 40 ns with 1.7 pF needs about 100 uA more in the output stage and the sinks at tt, which puts the power above 0.9 mW. In the fourth attempt the coupling capacitor keeps the load's gate charge from a step, and the 1 MOhm bias resistor releases it over microseconds. In the fifth, the capacitor on fold_b doubled the unity-gain frequency (122 MHz at ss_cold) with no resistor to shape it, and the noise at out peaked to 443 uV to 531 uV.
 
 Once the sinks and the mirror are degenerated, the noise that is left comes from the output stage and the compensation. At ss_hot in the third attempt the pair gives 89 uV, the zero resistor 64 uV, the output load 56 uV, S_sum 48 uV, the load's bias diode 41 uV and the output NMOS 40 uV. The output stage's share goes as kT/C_L times the ratio of the load's transconductance to the output NMOS's, and the zero resistor adds a kT/C term of its own.
+
+The sixth attempt meets both figures on the schematic, with 0.82 mW at tt. Its wider pair raises the unity-gain frequency at ss_cold to 69 MHz, and without the 2 pF bypass the sinks' bias no longer recovers from the step through its degenerated diode over 50 ns. It was not taken, because rows met before lose their margins. Single runs of the channel benches on the schematic (`signoff sim signoff/muxsampler.toml BENCH --schematic`) gave supply rejection at ff_cold of 39.8 dB against 48.7 dB for the first amplifier, and at fast process, 85 C and 1.08 V a phase margin of 59.2 degrees against 61.2 degrees, with the hold loop's DC gain down to 37 dB from 58 dB, because the folding nodes sit within 0.08 V of first there. SFDR at ss_cold was 80.5 dB against 80.3 dB, the function error 0.25 mV and the calibrated offset at ss_cold 0.15 mV. The cause of the lost supply rejection was not traced.
 
 The fix that was kept is the filter on vbn inside the amplifier (50 kOhm and 1 pF), which removes the bias's share and leaves the dynamics alone. It gives 265 uV at tt and 271 uV at ss_hot, and the hold step settles in 37.1 ns at ss_cold. The noise row stays open with that figure. A hold loop that meets both figures needs a different output stage or compensation, for example cascode compensation without the zero resistor and a class AB output stage whose bias holds through a step.
 
