@@ -86,7 +86,7 @@ In the first attempt the out step kicked the filtered gate of the output load th
 
 Once the sinks and the mirror are degenerated, the noise that is left comes from the output stage and the compensation. At ss_hot in the third attempt the pair gives 89 uV, the zero resistor 64 uV, the output load 56 uV, S_sum 48 uV, the load's bias diode 41 uV and the output NMOS 40 uV. The output stage's share goes as kT/C_L times the ratio of the load's transconductance to the output NMOS's, and the zero resistor adds a kT/C term of its own.
 
-The sixth attempt meets both figures on the schematic, with 0.82 mW at tt. Its wider pair raises the unity-gain frequency at ss_cold to 69 MHz, and without the 2 pF bypass the sinks' bias no longer recovers from the step through its degenerated diode over 50 ns. It was not taken, because rows met before lose their margins. Single runs of the channel benches on the schematic (`signoff sim signoff/muxsampler.toml BENCH --schematic`) gave supply rejection at ff_cold of 39.8 dB against 48.7 dB for the first amplifier, and at fast process, 85 C and 1.08 V a phase margin of 59.2 degrees against 61.2 degrees, with the hold loop's DC gain down to 37 dB from 58 dB, because the folding nodes sit within 0.08 V of first there. SFDR at ss_cold was 80.5 dB against 80.3 dB, the function error 0.25 mV and the calibrated offset at ss_cold 0.15 mV. The cause of the lost supply rejection was not traced.
+The sixth attempt meets both figures on the schematic, with 0.82 mW at tt. Its wider pair raises the unity-gain frequency at ss_cold to 69 MHz, and without the 2 pF bypass the sinks' bias no longer recovers from the step through its degenerated diode over 50 ns. It was not taken, because rows met before lose their margins. Single runs of the channel benches on the schematic (`signoff sim signoff/muxsampler.toml BENCH --schematic`) gave supply rejection at ff_cold of 39.8 dB against 48.7 dB for the first amplifier, and at fast process, 85 C and 1.08 V a phase margin of 59.2 degrees against 61.2 degrees, with the hold loop's DC gain down to 37 dB from 58 dB, because the folding nodes sit within 0.08 V of first there. SFDR at ss_cold was 80.5 dB against 80.3 dB, the function error 0.25 mV and the calibrated offset at ss_cold 0.15 mV. An AC run of the hold copy of the noise deck with the ripple on vdd gave -33.2 dB at 1.09 MHz at tt against -40.5 dB for the first amplifier, and it did not move when the Miller capacitor was halved, so the ripple reaches the summing node rather than the amplifier's output. Changing the first amplifier one group at a time, S_sum twice as wide cost 2.4 dB, the wider pair with its tail and plain sinks 2.6 dB, and degenerating the sinks 3 dB more. Each lever that bought the noise figure gave up part of the rejection.
 
 The fix that was kept is the filter on vbn inside the amplifier (50 kOhm and 1 pF), which removes the bias's share and leaves the dynamics alone. It gives 265 uV at tt and 271 uV at ss_hot, and the hold step settles in 37.1 ns at ss_cold. The noise row stays open with that figure. A hold loop that meets both figures needs a different output stage or compensation, for example cascode compensation without the zero resistor and a class AB output stage whose bias holds through a step.
 
