@@ -166,18 +166,18 @@ The channel with bootswitch, sampcap and amp drawn, the real-number model, contr
    * - G1
      - The amplifier's folding sinks are placed ABABAB and its top mirror ABAB, and every NMOS source returns on one 0.32 um Metal3 track with its pin at one end. On a resistance extraction the drawn amplifier has -3.48 mV of offset at tt against -1.48 mV for its schematic, and the layout's share drifts by 0.5 mV over temperature.
      - major
-     - Open. The amplifier is redrawn with common-centroid sinks (ABBAAB and BAABBA) and mirror (ABBA) between dummies, an output return on its own strap and 1 um supply straps on Metal4 and Metal5. The offset of the redrawn amplifier on a resistance extraction is not simulated yet.
-     - The matching test of the drawn blocks (``tests/test_matching.py``) reads each GDS, extracts its devices and compares the centroids of the A and B units of every matched group and the dummies at the ends of its row. The amplifier's input pair, sinks and mirror pass. Planted patches that swap two units of the input pair, drop a dummy of the pair and swap two sink units fail the test. ``make rc-check`` gives the offset on the resistance extraction.
+     - Fixed. The amplifier is redrawn with common-centroid sinks (ABBAAB and BAABBA) and mirror (ABBA) between dummies, an output return on its own strap that joins vss beside the right-hand pin, and 1 um supply straps on Metal4 and Metal5 with a pin at each end, at 41 % of the kit's current-density limit at 105 C.
+     - The matching test of the drawn blocks (``tests/test_matching.py``) reads each GDS, extracts its devices and compares the centroids of the A and B units of every matched group and the dummies at the ends of its row. The amplifier's input pair, sinks and mirror pass. Planted patches that swap two units of the input pair, drop a dummy of the pair and swap two sink units fail the test. ``make rc-check`` on commit 4b180b3 gave a layout share of the offset of 0.009 mV to 0.030 mV at the four corners, and a drift of that share under 0.01 mV from -40 C to 85 C (Block benches, section Wire resistance of the amplifier).
    * - G2
      - Wire resistance in the amplifier's output path costs 4 to 6 degrees of phase margin (54.0 degrees at ff, 85 C and 1.08 V).
      - major
-     - Open, with G1: a wide out bus from the output devices to the Miller capacitor and the pin.
-     - None yet. The resistance-and-capacitance run of the redrawn amplifier is not made.
+     - Fixed, with G1: a 2 um Metal4 out bus from the output devices straight to the Miller capacitor and the pin, with the output devices beside the capacitor.
+     - ``make rc-check`` on commit 4b180b3: ``amp_loop`` on the resistance extraction 61.95 to 63.00 degrees at the four corners, and the channel's ``stability`` bench at ff_cold with 85 C and 1.08 V 57.33 degrees (53.42 degrees for the first drawing).
    * - G3
      - The input-referred noise of a held sample is 231 to 286 uV rms (estimate from ``.noise``), and no row catches it.
      - major
-     - Open.
-     - None yet. The noise deck runs outside sign-off.
+     - Open. A filter on vbn inside the amplifier removes the bias's share. Six recorded attempts at a low-noise hold loop reached 162 uV to 177 uV on the schematic, but each gave up the hold step's settling at ss_cold, the power or the supply rejection (Design failures, section The low-noise hold loop). The row ``noise`` stands in the pending list with its figure.
+     - The row ``noise`` of the channel (the noise bench, on the extracted core at every corner, 180 uV or less) prints the input pair's share and the ten largest device contributions (tools/noise_rank.py, with tests).
    * - G4
      - The bootswitch stress row judged gate to bulk, and an input at the supply puts 1.68 V to 1.72 V across the gate pull-down cascode at ff_wcs_cold.
      - major
