@@ -69,7 +69,7 @@ The project needs these tools on PATH: `signoff` (the sign-off command, installe
 
 ## Simulation cost
 
-The sfdr, calibration, leakage, power, stability, start-up and channel change benches run at reltol 3e-4, the function, supply rejection, crosstalk and trim range benches at 1e-3, and the agreement bench's transistor record at 3e-5, as the study in doc/convergence.md chose. The channel simulates the extractions of the bootswitch, the amplifier and the comparator with their parallel fingers merged, one device for each group (tools/merge_fingers.py refuses fingers that differ in anything but their count). Magic's extraction has one device a finger (420 in the amplifier against 45 in its schematic, 23 against 12 in the bootswitch). With the amplifier's fingers apart an sfdr run took 1.6 times as much CPU time and gave SFDR within 3 dB of the merged netlist, measured on the channel with its former clkgen of standard cells. The block configurations (signoff/amp.toml and the others) sign each drawn block off on Magic's own extraction.
+The sfdr, calibration, leakage, power, stability, start-up and channel change benches run at reltol 3e-4, the function, supply rejection, crosstalk and trim range benches at 1e-3, and the agreement bench's transistor record at 3e-5, as the study in doc/convergence.md chose. The channel simulates the extractions of the bootswitch, the amplifier and the comparator with their parallel fingers merged, one device for each group (tools/merge_fingers.py refuses fingers that differ in anything but their count). Magic's extraction has one device a finger (448 in the amplifier, dummies included, against 47 devices in its schematic, 23 against 12 in the bootswitch). With the amplifier's fingers apart an sfdr run took 1.6 times as much CPU time and gave SFDR within 3 dB of the merged netlist, measured on the channel with its former clkgen of standard cells. The block configurations (signoff/amp.toml and the others) sign each drawn block off on Magic's own extraction.
 
 A full-circuit clock cycle costs 1.7 s of CPU at tt and ss_cold, against 6.2 s and 6.8 s for the channel of commit 5d75727 (`make cost`, doc/convergence.md). clkgen, once 51 standard cells with long delay chains (310 transistors), is 108 hand-written transistors that set each non-overlap gap with one slow edge, which halved the time points a cycle. The comparator's logic is hand-written gates, the settle of the calibration is four cycles, and every record starts three cycles after trim_load, as the settle study of doc/convergence.md showed steady.
 
