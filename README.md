@@ -19,34 +19,37 @@ While clk is high the selected channel tracks onto plate a of the 1 pF sampling 
 
 Every row of the specification, with its figure at each corner. Only `signoff` decides whether a row is met; this table copies its figures.
 
-The figures come from the CI run of commit 5d67726 (`.ci/run` on a clean clone with an empty HOME), which ended SIGNOFF PASS for all five configurations (amp, bootswitch, comparator, muxsampler, sampcap). tools/results_table.py wrote the table from that run's spec/values.csv. A range is the spread over the mismatch samples, or over the `at` settings of a row, which then appear under the corner they start from (sfdr_fast_hot and stability_fast_hot_low run from ff_cold at 85 C). The sfdr row is judged on the extracted core: bootswitch, sampcap and amp come from their layouts, and the sfdr bench withholds sfdr_db when any of them is a schematic.
+The figures come from the CI run of commit 5a1ab41 (`.ci/run` on a clean clone with an empty HOME). It ended SIGNOFF PASS for amp, bootswitch, comparator and sampcap, and SIGNOFF OPEN for muxsampler, whose only failure is the project's noise row, which stands in `signoff/pending`. tools/results_table.py wrote the table from that run's spec/values.csv. A range is the spread over the mismatch samples, or over the `at` settings of a row, which then appear under the corner they start from (sfdr_fast_hot and stability_fast_hot_low run from ff_cold at 85 C). The sfdr row is judged on the extracted core: bootswitch, sampcap and amp come from their layouts, and the sfdr bench withholds sfdr_db when any of them is a schematic.
 
 | Row | Unit | Source | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| function_tt | mV | extracted core | 0.3064 |  |  |  |
-| function | mV | extracted core | 0.3064 | 0.0813 | 0.0501 | 0.3708 |
-| sfdr | dB | extracted core | 91.66 | 81.81 | 79.49 | 85.69 |
-| offset | mV | extracted core | -0.1639 to 0.1578 | -0.1885 to 0.2072 | -0.3804 to 0.1959 | -0.1686 to 0.1217 |
-| offset_before_trim | mV | extracted core | 0.4306 to 5.257 | -0.1758 to 4.611 | 0.8306 to 6.144 | 1.967 to 6.907 |
+| function_tt | mV | extracted core | 0.3281 |  |  |  |
+| function | mV | extracted core | 0.3281 | 0.0733 | 0.0525 | 0.1121 |
+| sfdr | dB | extracted core | 93.68 | 82.83 | 78.9 | 86.33 |
+| offset | mV | extracted core | -0.04757 to 0.1354 | -0.1299 to 0.3381 | -0.1905 to 0.3238 | -0.1207 to 0.244 |
+| offset_before_trim | mV | extracted core | -0.3704 to 6.066 | -1.193 to 5.223 | -0.1999 to 5.985 | 1.29 to 7.662 |
 | calibration_cycles | cycles | extracted core | 28 | 28 | 28 | 28 |
-| psrr | dB | extracted core | 52.14 | 51.57 | 53.37 | 47.95 |
-| crosstalk | dBc | extracted core | -94.47 | -94.62 | -85.1 | -92.76 |
-| leakage | nA | extracted core | 0.4091 to 0.7111 | 0.2775 to 0.5164 | 0.2775 to 0.5164 | 0.717 to 4.182 |
+| psrr | dB | extracted core | 49.42 | 49.5 | 50.56 | 47.61 |
+| crosstalk | dBc | extracted core | -83.56 | -95.67 | -85.71 | -102.1 |
+| leakage | nA | extracted core | 0.4411 to 0.7111 | 0.2751 to 0.5202 | 0.2751 to 0.5202 | 0.7457 to 4.182 |
 | power | mW | extracted core | 0.6995 |  |  |  |
-| stability | deg | extracted core | 63.76 | 62.54 | 62.6 | 64.04 |
-| startup | us | extracted core | 0.9323 | 0.932 | 0.9523 | 0.9357 |
-| model_agreement | dB | model against extracted core | 0.114 |  |  |  |
-| model_sfdr_1024 | dB | model | 95.23 | 81.9 | 80.35 | 89.17 |
+| stability | deg | extracted core | 63.6 | 62.28 | 62.16 | 63.93 |
+| startup | us | extracted core | 0.9656 | 1.058 | 1.111 | 0.9494 |
+| model_agreement | dB | model against extracted core | 0.943 |  |  |  |
+| model_sfdr_1024 | dB | model | 93.59 | 81.91 | 80.34 | 89.14 |
 | logic_bench | errors | model and control.sv in Icarus | 0 |  |  |  |
 | logic_reset | outputs | model and control.sv in Icarus | 0 |  |  |  |
 | flow_setup | ns | routed logic | 8.46 |  |  |  |
 | flow_hold | ns | routed logic | 0.13 |  |  |  |
 | flow_violations | violations | routed logic | 0 |  |  |  |
 | trim_range | mV | extracted core | 20.48 | 22.73 | 23.16 | 18.33 |
-| sfdr_fast_hot | dB | extracted core |  |  |  | 87.46 |
-| stability_fast_hot_low | deg | extracted core |  |  |  | 58.76 |
+| sfdr_fast_hot | dB | extracted core |  |  |  | 84.77 |
+| stability_fast_hot_low | deg | extracted core |  |  |  | 58.54 |
 | channel_break | ns | extracted core | 50.18 | 50.34 | 50.23 | 50.11 |
-| model_offset | mV | model | -0.0485 |  |  |  |
+| noise | uV | extracted core | 270.5 | 275.4 | 223.4 | 265.4 |
+| model_offset | mV | model | -0.0772 |  |  |  |
+
+The noise row is an estimate from `.noise`, because ngspice has no periodic noise analysis. The held sample carries 223 uV to 275 uV rms input-referred against the project's 180 uV, and the row stands open after six recorded attempts at a low-noise hold loop (Design failures, section The low-noise hold loop). Against the CI run of commit 5d67726, made before the amplifier was redrawn, supply rejection is 0.3 dB to 2.8 dB lower, crosstalk at tt is -83.6 dBc against -94.5 dBc, sfdr_fast_hot is 84.8 dB against 87.5 dB, sfdr at ss_cold 78.9 dB against 79.5 dB, the stability rows 0.1 to 0.4 degrees lower, and start-up up to 0.16 us longer. The first and the present amplifier schematics give the same supply rejection (49.90 dB and 49.87 dB) and crosstalk (-87.53 dBc) at tt (`signoff sim signoff/muxsampler.toml psrr --corner tt --schematic`, and crosstalk likewise), so those two moved with the extraction of the redrawn amplifier and the solver's scatter at their tolerance of 1e-3, not with the circuit. The only change to the load of the bias is the 50 ns filter on vbn inside the amplifier. No run separated its share of the start-up time.
 
 The source column says what each figure is simulated on: "extracted core" is the whole channel at transistor level with the drawn blocks (bootswitch, sampcap, amp, comparator) extracted from their layouts and the other blocks from their schematics with estimated wire loads, "model" the real-number model, and "routed logic" control.sv after the OpenROAD flow. doc/datasheet.md gives the same table with the curves.
 
@@ -73,7 +76,7 @@ The sfdr, calibration, leakage, power, stability, start-up and channel change be
 
 A full-circuit clock cycle costs 1.7 s of CPU at tt and ss_cold, against 6.2 s and 6.8 s for the channel of commit 5d75727 (`make cost`, doc/convergence.md). clkgen, once 51 standard cells with long delay chains (310 transistors), is 108 hand-written transistors that set each non-overlap gap with one slow edge, which halved the time points a cycle. The comparator's logic is hand-written gates, the settle of the calibration is four cycles, and every record starts three cycles after trim_load, as the settle study of doc/convergence.md showed steady.
 
-The CI run of commit 5d67726 (`.ci/run` on a clean clone with an empty HOME, alone on the 8-core machine) took 1,054 s of wall time, and its sign-off runs took 5,598 s of CPU time (1.6 hours), which `.ci/run` prints, against 10,800 s allowed and 16,584 s for the repeated CI run of commit 5d75727. On a 2-core machine the sign-off runs would take about 47 minutes. `make signoff` also prints the time of each bench, its runs' first to last write. In that run the 24 calibration runs took 1,569 s, the five sfdr runs 722 s, the model and agreement benches 879 s, and the supply rejection and crosstalk benches about 350 s each (doc/convergence.md, section Budget).
+The CI run of commit 5a1ab41 (`.ci/run` on a clean clone with an empty HOME, on the 8-core machine with a two-thread layout job beside it) took 1,279 s of wall time, and its sign-off runs took 6,444 s of CPU time (1.8 hours), which `.ci/run` prints, against 10,800 s allowed. On a 2-core machine the sign-off runs would take about 54 minutes. The run of commit 5d67726, alone on the machine and before the noise bench, took 5,598 s. `make signoff` also prints the time of each bench, its runs' first to last write. In the run of commit 5a1ab41 the 24 calibration runs took 1,911 s, the five sfdr runs 997 s, the model and agreement benches 1,035 s, the supply rejection and crosstalk benches about 400 s each and the four noise runs 74 s (doc/convergence.md, section Budget).
 
 ## Layout of the repository
 

@@ -2,7 +2,7 @@
 
 The block benches simulate one analog block, or the few blocks that a figure needs, at the corners of the specification. Each deck in `benches/blocks/` includes the schematic netlists from `netlist/`, with their estimated wire loads, and drives them through real source impedances and standard-cell buffers. The decks back the block budgets of the design and the findings of the design review. They are not part of CI and decide no row of the specification, which only `signoff run` does.
 
-Every figure on this page comes from the schematic, apart from those of the section Layout of the amplifier. The results were produced by `make blocks`, and the noise figures, the layout figures and the figures at the crossings by the commands in their sections.
+Every figure on this page comes from the schematic, apart from those of the sections Layout of the amplifier, Noise and Wire resistance of the amplifier. The results were produced by `make blocks`, the layout figures and the figures at the crossings by the commands in their sections, and the noise figures by the channel's noise bench in CI.
 
 ## Running the benches
 
@@ -24,7 +24,7 @@ python3 tools/run_blocks.py track_hold --corners ss_cold
 | ff_cold | ff | bcs | -40 C | 1.32 V |
 | ff_hot | ff | bcs | 85 C | 1.32 V |
 
-The 36 runs of the other decks take about 10 minutes on three cores, and the four runs of `noise` take 80 s on one. The longest decks are `track_hold` (three transients of the channel with the amplifier) and `trimdac_codes` (128 operating points).
+The 36 runs of the other decks take about 10 minutes on three cores, The longest decks are `track_hold` (three transients of the channel with the amplifier) and `trimdac_codes` (128 operating points).
 
 ## Writing a deck
 
@@ -47,7 +47,6 @@ Print each figure from the control section with `echo "name = $&vector"`. The ru
 | comparator_decision | comparator, bias | the decisions of the comparator deck alone, for the decision time row of the drawn comparator | tt, ss_hot, ss_cold, ff_cold |
 | clkgen | clkgen | 10 MHz clock, channel change 0.5 ns after a falling edge, cal, two skipped tracks (one with a strobe) and their release | tt, ss_hot, ss_cold, ff_cold |
 | bias | bias | operating point, then a 1 ms supply ramp from rest, with 0.2 pF on vbp and 0.5 pF on vbn | tt, ss_cold, ss_bcs_cold, ff_wcs_cold, ff_cold |
-| noise | pad_esd, bootswitch (mux and S_flip), sampcap, th_switches, amp, bias, trimdac at code 64 | switch gates held by DC levels in a track copy and a hold copy of the channel, `.noise` from 1 kHz to 100 GHz with the input and the held output at 0.3, 0.6 and 0.9 V | tt, ss_hot, ss_cold, ff_cold |
 
 ## Results
 
@@ -242,61 +241,29 @@ The current follows the supply to the end of the ramp, which sets `ramp_settled_
 
 ## Noise
 
-The noise of one held sample is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The `noise` deck holds the channel in each phase with DC levels on the switch gates and integrates the noise spectrum of each phase from 1 kHz to 100 GHz.
+The noise of one held sample is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The deck is a bench of the channel, benches/noise.sp, with the project's row `noise` (180 uV rms or less at every corner), so signoff runs it at every corner with the drawn blocks from their extractions. It holds the channel in each phase with DC levels on the switch gates and integrates the noise spectrum of each phase from 1 kHz to 100 GHz.
 
 In track, channel 0 is on from its 1 kOhm source through pad_esd and its bootstrapped switch, S_bp holds x at vcm, and the other three channels and S_flip are off. The noise across Cs is the charge that S_bp samples when it opens. In hold, S_flip connects out to plate a, S_sum joins x to inn and Cls sits on vref, while the amplifier, with its own trim DAC at code 64 and its own bias, drives the 2 pF load. The whole band of the noise at out is integrated, because the SAR array samples a settled output. Each phase is run with the input, or the held output, at 0.3 V, 0.6 V and 0.9 V, and the largest figure is kept.
 
 The hold loop moves the charge sampled across Cs to out with a gain of 1, so the track figure is referred to the input as it is and the hold figure at out is taken as input-referred. The input-referred noise is the root-sum-square of the two. The SNR is that of a full-scale 0.6 Vpp sine (0.212 V rms) against this noise alone, without quantization. The boost capacitors of the closed switches are set by 1 MOhm ties, which are kept out of the noise, and the loop levels by 1 GH returns, as in the stability bench. KLU is switched off in the deck, because it breaks `.noise`.
 
-These figures were made by this command, one run at a time:
+Each hold run writes its integrated noise, with every device's sources, to an ASCII rawfile in the run folder. tools/noise_rank.py, the bench's post step, takes the level with the largest hold figure, adds each device's sources in power, fails unless they add up to the total within 0.1 %, and prints the ten largest devices with their nets, the share of each block, and the input pair's share as `pair_share_pct`.
 
-```
-python3 tools/run_blocks.py noise --jobs 1
-```
+These figures come from the CI run of commit 5a1ab41:
 
-| Figure | Meaning | Deck | tt | ss_hot | ss_cold | ff_cold | Budget |
-|---|---|---|---:|---:|---:|---:|---|
-| `track_noise_uv` | noise across Cs as S_bp opens (uV rms) | noise | 64.5 | 67.5 | 54.4 | 59.6 |  |
-| `source_noise_uv` | share of the 1 kOhm source in it (uV rms) | noise | 51.3 | 51.4 | 41.2 | 48.5 |  |
-| `hold_noise_uv` | noise at out in hold (uV rms) | noise | 268 | 278 | 224 | 258 |  |
-| `total_noise_uv` | input-referred noise of one held sample (uV rms) | noise | 275 | 286 | 231 | 265 |  |
-| `snr_db` | SNR for a 0.6 Vpp sine against that noise (dB) | noise | 57.7 | 57.4 | 59.3 | 58.1 |  |
-| `ktc_uv` | kT/C of Cs alone (uV rms) | noise | 64.9 | 67.7 | 54.7 | 60.3 | 64 |
-| `rppd_ktc_ratio` | kT/C of the pad resistor into a copy of Cs, against an ideal resistor | noise | 0.997 | 0.998 | 0.998 | 0.997 | 1 |
-| `ibias_ua` | bias reference current of the hold amplifier (uA) | noise | 10.2 | 8.98 | 6.08 | 11.5 |  |
+| Figure | Meaning | tt | ss_hot | ss_cold | ff_cold | Budget |
+|---|---|---:|---:|---:|---:|---|
+| `track_noise_uv` | noise across Cs as S_bp opens (uV rms) | 64.4 | 67.4 | 54.3 | 59.5 |  |
+| `source_noise_uv` | share of the 1 kOhm source in it (uV rms) | 50.6 | 50.7 | 40.7 | 47.8 |  |
+| `hold_noise_uv` | noise at out in hold (uV rms) | 263 | 267 | 217 | 259 |  |
+| `total_noise_uv` | input-referred noise of one held sample (uV rms), row `noise` | 270 | 275 | 223 | 265 | 180 |
+| `snr_db` | SNR for a 0.6 Vpp sine against that noise (dB) | 57.9 | 57.7 | 59.5 | 58.1 |  |
+| `ktc_uv` | kT/C of Cs alone (uV rms) | 64.6 | 67.4 | 54.4 | 59.9 | 64 |
+| `rppd_ktc_ratio` | kT/C of the pad resistor into a copy of Cs, against an ideal resistor | 0.997 | 0.998 | 0.998 | 0.997 | 1 |
+| `pair_share_pct` | the input pair's share of the hold noise power (%) | 23.4 | 24.3 | 22.8 | 22.0 |  |
+| `ibias_ua` | bias reference current of the hold amplifier (uA) | 10.2 | 8.98 | 6.08 | 11.5 |  |
 
-The track figure is 0.3% to 1.0% below the kT/C of Cs alone, and the 1 kOhm source gives 57% to 66% of its power. The hold figure is about four times larger, so the amplifier, with its trim DAC and bias, sets the noise of the sample rather than the sampling capacitor. Both are largest at ss_hot and smallest at ss_cold, where the temperature is lowest. Over the three levels, which the run prints in its log, the track figure changes by less than 0.1% and the hold figure by less than 5%, with the largest hold figure at 0.3 V. The rppd check shows that the kit's poly resistor makes its thermal noise in `.noise`. Its ratio falls short of 1 only because the band ends at 100 GHz, which cuts more from the 200 Ohm resistor than from the 1 kOhm one.
-
-## Layout of the amplifier
-
-The amplifier is drawn by `layout/amp.tcl` from a table of its schematic devices. Each device is placed as one or more parts of equal fingers, and LVS joins the parts again. Nine rows of devices lie between routing channels of Metal3 tracks, with Metal2 stubs down to the devices and Metal4 risers between channels. CS and CF are placed left of the rows, and CC, RZ and CB right of them. The whole block, capacitors included, measures 147.05 um by 73.7 um (10,838 um2, aspect 1.995).
-
-| Rows, from the bottom | Devices |
-|---|---|
-| sink1, sink2 | The folding sinks, MN1 (A, on fold_a) and MN2 (B, on fold_b), ABBAAB in the lower row and BAABBA in the upper. Each unit of the schematic is drawn as two halves of three fingers, and both rows end in a dummy of that size at each side. The output NMOS MO1 is placed right of the sinks in both rows, in guard rings on its own return. |
-| out1 to out4 | The output PMOS MO2 in four parts at the right, with MB13, MB2, MB3, MB5 and the three parts of the tail MT at the left. |
-| mirror | The top mirror, MM1 (A) and MM2 (B), ABBA between two dummies, with the cascodes MC3 and MC4 at the ends. |
-| pair1, pair2 | The input pair, MP1 (A, on inn) and MP2 (B, on inp), ABBA in the lower row and BAAB in the upper, with a dummy at each end of both rows, in an n-well on tail. The NMOS bias is placed at the left, and MC1, MC2, MB9 and MB10 at the right. |
-
-Every terminal of a dummy is on the net of its ring: vss for the sinks, vdd for the mirror and tail for the pair. The order of each matched row, dummies included, is a list in the script (for example `{D MP1 MP2 MP2 MP1 D}`). The matching test of the drawn blocks (`tests/test_matching.py`) checks the centroids and end dummies of the three groups on the GDS. Its planted layouts swap two units of the input pair, drop the right-hand dummy of the pair's upper row and swap two sink units, and each must fail.
-
-vdd and vss come down both ends of the rows on Metal4 straps 1 um wide, which reach every track of their net. A Metal5 strap 1 um wide joins the two vdd straps above the rows, with a vdd pin at each end. MO1 returns on a Metal4 strap of its own, placed between the rows and the right-hand vss strap. The Metal5 vss strap below the rows runs from the left-hand vss strap past the foot of the output return to the right-hand vss strap, with a vss pin at each end. The output return joins it beside the right-hand pin, so the output current does not flow in the return of the sinks and the bias.
-
-The straps are sized from SG13G2 Process Specification, section 2.15, which allows 2 mA/um on Metal2 to Metal5 for lines wider than 0.3 um and 0.4 mA a via, for 11 years at 105 C. The amplifier returns at most 0.81 mA on vss, at ff, 85 C and 1.32 V, so a 1 um strap that carried all of it would run at 41 % of the limit. Every joint of a Metal4 and a Metal5 strap has four vias, 0.20 mA a via at most.
-
-out runs from the output devices to CC and to the out pin on a Metal4 bus 2 um wide. The vbn filter is drawn inside the block. XRF (rppd, 0.5 um by 95 um) lies on its side below the bottom channel as two halves of 47.5 um joined at their right ends, and XCF (cap_cmim, 25.8 um) is placed above CS.
-
-| Figure | Value | Command |
-|---|---|---|
-| size | 147.05 um by 73.7 um | `$PYTHON_EXE -c "import klayout.db as db; l = db.Layout(); l.read('build/gds/amp.gds'); print(l.top_cell().dbbox())"` |
-| area | 10,838 um2 | `signoff run signoff/amp.toml --only drc,lvs` (`amp.area_um2`) |
-| DRC and LVS | pass | `signoff run signoff/amp.toml --only drc,lvs` |
-| LU.b and wide-metal spacing | 0 violations | `make rules` |
-| A minus B centroid, pair, sinks and mirror | 0.000 um (tolerance 0.058, 0.188 and 0.088 um) | `python3 tools/matching.py amp` |
-| largest supply current, vdd and vss | 0.794 mA and 0.810 mA at ff_hot | `python3 tools/run_blocks.py amp_supply` |
-| phase margin in unity gain with 2 pF | 62.5, 61.6, 61.4 and 62.1 deg at tt, ss_hot, ss_cold and ff_cold | `signoff sim signoff/amp.toml amp_loop --corner CORNER` |
-
-These figures come from commit d847c75, after `make rtl layout extracted`. The phase margin is simulated on Magic's extraction of the drawn amplifier with capacitance only. At tt the amplifier draws 0.533 mA from vdd and returns 0.548 mA on vss, because the trim DAC's current into the folding nodes returns through the sinks.
+The track figure is within 0.7 % of the kT/C of Cs alone, and the 1 kOhm source gives 57 % to 65 % of its power. The hold figure is about four times larger, so the amplifier, with its trim DAC and bias, sets the noise of the sample rather than the sampling capacitor. At tt the amplifier makes 84 % of the hold noise power (its input pair 23 %, the largest folding sink 10 %), the trim DAC 12 % and th_switches, mostly S_sum, 3 %. The rppd check shows that the kit's poly resistor makes its thermal noise in `.noise`. Its ratio falls short of 1 only because the band ends at 100 GHz, which cuts more from the 200 Ohm resistor than from the 1 kOhm one. The design failures note on the low-noise hold loop gives the attempts to lower the hold figure.
 
 ## Wire resistance of the amplifier
 

@@ -25,20 +25,21 @@ The power-up at ss_cold costs about 20 s, against 6 s at tt, because the bias st
 
 ## Budget
 
-The budget gives each group of benches its share of the 10,800 s, with room for the noise and power-down benches still to come. The last column is the CI run of commit 5d67726 (`.ci/run` on a clean clone with an empty HOME, alone on the 8-core machine). Its bench figures are the time of each bench's runs, first to last write of each run folder, which `make signoff` prints after the sign-off runs (tools/bench_cpu.py). Each run is one ngspice or tool thread, and no more runs than cores went at once, so a run's span is its CPU time. They sum to 5,771 s against the 5,598 s of CPU that the run printed.
+The budget gives each group of benches its share of the 10,800 s, with room for the power-down benches still to come. The last column is the CI run of commit 5a1ab41 (`.ci/run` on a clean clone with an empty HOME). Its bench figures are the time of each bench's runs, first to last write of each run folder, which `make signoff` prints after the sign-off runs (tools/bench_cpu.py). Each run is one ngspice or tool thread. During that run a layout job of two threads shared the 8-core machine, so some runs waited for a core and their spans sum to 7,082 s against the 6,444 s of CPU that the run printed. The column of commit 5d67726 was made alone on the machine and sums to 5,771 s against 5,598 s.
 
-| Bench | Runs | Budget (s) | CI run of commit 5d75727 (s) | CI run of commit 5d67726 (s) |
-|---|---:|---:|---:|---:|
-| calibration | 24 | 3,600 | 5,917 | 1,569 |
-| sfdr and sfdr_fast_hot | 5 | 2,000 | 2,648 | 722 |
-| crosstalk | 4 | 1,200 | 2,227 | 358 |
-| psrr | 4 | 900 | 1,200 | 350 |
-| agreement and model | 5 | 900 | 1,726 | 879 |
-| every other bench and fault, and the block configurations | | 1,700 | about 3,500 | 1,893 |
-| room for the noise and power-down benches | | 500 | | |
-| whole sign-off run (CPU that CI prints) | | 10,800 | 16,584 | 5,598 |
+| Bench | Runs | Budget (s) | CI run of commit 5d75727 (s) | CI run of commit 5d67726 (s) | CI run of commit 5a1ab41 (s) |
+|---|---:|---:|---:|---:|---:|
+| calibration | 24 | 3,600 | 5,917 | 1,569 | 1,911 |
+| sfdr and sfdr_fast_hot | 5 | 2,000 | 2,648 | 722 | 997 |
+| crosstalk | 4 | 1,200 | 2,227 | 358 | 395 |
+| psrr | 4 | 900 | 1,200 | 350 | 397 |
+| agreement and model | 5 | 900 | 1,726 | 879 | 1,035 |
+| noise | 4 | 200 | | | 74 |
+| every other bench and fault, and the block configurations | | 1,700 | about 3,500 | 1,893 | 2,273 |
+| room for the power-down benches | | 300 | | | |
+| whole sign-off run (CPU that CI prints) | | 10,800 | 16,584 | 5,598 | 6,444 |
 
-The whole run is at 52 % of the limit, and a 2-core machine would take about 47 minutes for its sign-off runs. One line is over its share: the other benches and faults take 1,893 s, of which leakage is 321 s (eight runs), the four faults 544 s, the function bench 216 s and the block configurations 206 s. It was left as it is, because the whole run has 5,202 s to spare for the benches still to come. The model bench (four runs of about 127 s) runs the seven block decks of the model at each corner, and the agreement bench (373 s) runs them again at tt before its transistor record, which puts that line within 21 s of its share. In the CI run of commit 1e5e0e5, whose figures were the same, the report also counted the date of the logic image that each channel run links to, which lies before the run. The report now leaves links out.
+The whole run is at 60 % of the limit, and a 2-core machine would take about 54 minutes for its sign-off runs. The noise bench is four `.noise` runs of about 19 s, with no transient. The sign-off CPU grew by 846 s from the run of commit 5d67726. The noise bench is 74 s of that. The rest is spread over the channel benches, which ran on the shared machine, and no run separated the share of the redrawn amplifier's extraction from it. The line of the other benches and faults is over its share, as before: leakage 352 s (eight runs), the five faults 605 s, function 344 s and the block configurations 252 s. The model bench (four runs of about 150 s) runs the seven block decks of the model at each corner, and the agreement bench (430 s) runs them again at tt before its transistor record.
 
 ## Solver tolerance
 

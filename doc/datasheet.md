@@ -68,34 +68,35 @@ Every register of control moves at the falling edge of clk. In each bit the tria
 
 ## Electrical characteristics
 
-The figures come from the CI run of commit 5d67726 (`.ci/run` on a clean clone with an empty HOME), which ended SIGNOFF PASS for all five configurations (amp, bootswitch, comparator, muxsampler, sampcap). tools/results_table.py wrote the table from that run's spec/values.csv. A range is the spread over the mismatch samples, or over the `at` settings of a row, which then appear under the corner they start from (sfdr_fast_hot and stability_fast_hot_low run from ff_cold at 85 C). The sfdr row is judged on the extracted core: bootswitch, sampcap and amp come from their layouts, and the sfdr bench withholds sfdr_db when any of them is a schematic.
+The figures come from the CI run of commit 5a1ab41 (`.ci/run` on a clean clone with an empty HOME). It ended SIGNOFF PASS for amp, bootswitch, comparator and sampcap, and SIGNOFF OPEN for muxsampler, whose only failure is the project's noise row (section Noise). tools/results_table.py wrote the table from that run's spec/values.csv. A range is the spread over the mismatch samples, or over the `at` settings of a row, which then appear under the corner they start from (sfdr_fast_hot and stability_fast_hot_low run from ff_cold at 85 C). The sfdr row is judged on the extracted core: bootswitch, sampcap and amp come from their layouts, and the sfdr bench withholds sfdr_db when any of them is a schematic.
 
 | Row | Unit | Source | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| function_tt | mV | extracted core | 0.3064 |  |  |  |
-| function | mV | extracted core | 0.3064 | 0.0813 | 0.0501 | 0.3708 |
-| sfdr | dB | extracted core | 91.66 | 81.81 | 79.49 | 85.69 |
-| offset | mV | extracted core | -0.1639 to 0.1578 | -0.1885 to 0.2072 | -0.3804 to 0.1959 | -0.1686 to 0.1217 |
-| offset_before_trim | mV | extracted core | 0.4306 to 5.257 | -0.1758 to 4.611 | 0.8306 to 6.144 | 1.967 to 6.907 |
+| function_tt | mV | extracted core | 0.3281 |  |  |  |
+| function | mV | extracted core | 0.3281 | 0.0733 | 0.0525 | 0.1121 |
+| sfdr | dB | extracted core | 93.68 | 82.83 | 78.9 | 86.33 |
+| offset | mV | extracted core | -0.04757 to 0.1354 | -0.1299 to 0.3381 | -0.1905 to 0.3238 | -0.1207 to 0.244 |
+| offset_before_trim | mV | extracted core | -0.3704 to 6.066 | -1.193 to 5.223 | -0.1999 to 5.985 | 1.29 to 7.662 |
 | calibration_cycles | cycles | extracted core | 28 | 28 | 28 | 28 |
-| psrr | dB | extracted core | 52.14 | 51.57 | 53.37 | 47.95 |
-| crosstalk | dBc | extracted core | -94.47 | -94.62 | -85.1 | -92.76 |
-| leakage | nA | extracted core | 0.4091 to 0.7111 | 0.2775 to 0.5164 | 0.2775 to 0.5164 | 0.717 to 4.182 |
+| psrr | dB | extracted core | 49.42 | 49.5 | 50.56 | 47.61 |
+| crosstalk | dBc | extracted core | -83.56 | -95.67 | -85.71 | -102.1 |
+| leakage | nA | extracted core | 0.4411 to 0.7111 | 0.2751 to 0.5202 | 0.2751 to 0.5202 | 0.7457 to 4.182 |
 | power | mW | extracted core | 0.6995 |  |  |  |
-| stability | deg | extracted core | 63.76 | 62.54 | 62.6 | 64.04 |
-| startup | us | extracted core | 0.9323 | 0.932 | 0.9523 | 0.9357 |
-| model_agreement | dB | model against extracted core | 0.114 |  |  |  |
-| model_sfdr_1024 | dB | model | 95.23 | 81.9 | 80.35 | 89.17 |
+| stability | deg | extracted core | 63.6 | 62.28 | 62.16 | 63.93 |
+| startup | us | extracted core | 0.9656 | 1.058 | 1.111 | 0.9494 |
+| model_agreement | dB | model against extracted core | 0.943 |  |  |  |
+| model_sfdr_1024 | dB | model | 93.59 | 81.91 | 80.34 | 89.14 |
 | logic_bench | errors | model and control.sv in Icarus | 0 |  |  |  |
 | logic_reset | outputs | model and control.sv in Icarus | 0 |  |  |  |
 | flow_setup | ns | routed logic | 8.46 |  |  |  |
 | flow_hold | ns | routed logic | 0.13 |  |  |  |
 | flow_violations | violations | routed logic | 0 |  |  |  |
 | trim_range | mV | extracted core | 20.48 | 22.73 | 23.16 | 18.33 |
-| sfdr_fast_hot | dB | extracted core |  |  |  | 87.46 |
-| stability_fast_hot_low | deg | extracted core |  |  |  | 58.76 |
+| sfdr_fast_hot | dB | extracted core |  |  |  | 84.77 |
+| stability_fast_hot_low | deg | extracted core |  |  |  | 58.54 |
 | channel_break | ns | extracted core | 50.18 | 50.34 | 50.23 | 50.11 |
-| model_offset | mV | model | -0.0485 |  |  |  |
+| noise | uV | extracted core | 270.5 | 275.4 | 223.4 | 265.4 |
+| model_offset | mV | model | -0.0772 |  |  |  |
 
 The source column says what each figure is simulated on. "extracted core" is the whole channel at transistor level, with bootswitch, sampcap, amp and comparator extracted from their layouts and the other blocks from their schematics with estimated wire loads. "model" is the real-number model, with parameters from block decks at the same corner. "model and control.sv in Icarus" is the logic testbench around the model, and "routed logic" is control.sv after the OpenROAD flow. A range is the spread over the mismatch samples, or over the `at` settings of a row. The function, supply rejection, crosstalk and trim range benches run at reltol 1e-3 and the others at 3e-4, which leaves about 0.03 mV of solver error in an offset figure (doc/convergence.md).
 
@@ -131,16 +132,16 @@ tools/plots.py drew these from the run folder of the CI run named above (`python
 
 ## Noise
 
-The noise of a held sample is an estimate from `.noise` on the schematics of the blocks, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise block deck integrates the track network's noise on the sampling capacitor and the hold loop's noise at out, and takes their root-sum-square as the input-referred noise (`python3 tools/run_blocks.py noise --jobs 1`, doc/blocks.md, section Noise).
+The noise of a held sample is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench of the channel (benches/noise.sp, the project's row `noise`) holds a copy of the channel in track and a copy in hold with DC levels on the switch gates, the drawn blocks from their extractions. It integrates the noise across Cs in track and the hold loop's noise at out from 1 kHz to 100 GHz, the whole band that the 2 pF SAR array samples, at held levels of 0.3 V, 0.6 V and 0.9 V, and takes the root-sum-square of the largest of each as the input-referred noise. The figures come from the CI run of commit 5a1ab41.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---:|---:|---:|---:|
-| track, across Cs as S_bp opens (uV rms) | 64.5 | 67.5 | 54.4 | 59.6 |
-| hold, at out (uV rms) | 268 | 278 | 224 | 258 |
-| input-referred (uV rms) | 275 | 286 | 231 | 265 |
-| SNR for a 0.6 Vpp sine against this noise alone (dB) | 57.7 | 57.4 | 59.3 | 58.1 |
+| input-referred noise of a held sample (uV rms), row `noise` | 270.5 | 275.4 | 223.4 | 265.4 |
+| SNR of a 0.6 Vpp sine against this noise alone (dB) | 57.9 | 57.7 | 59.5 | 58.1 |
+| SNR with the quantization noise of a 10-bit converter over 0.6 V (dB) | 56.5 | 56.3 | 57.6 | 56.6 |
+| ENOB from that SNR (bit) | 9.09 | 9.07 | 9.27 | 9.11 |
 
-The amplifier with its trim DAC and bias sets the noise, about four times the kT/C of the sampling capacitor. Note that 275 uV rms is about half of the 10-bit LSB over 0.6 V (0.59 mV), so the noise of the channel, not quantization, limits the SNR of the converter. The specification has no noise row.
+The quantization noise of a 10-bit converter over 0.6 V is 169 uV rms. The channel's noise is 1.3 to 1.6 times that, so it sets the converter's SNR, and the row of 180 uV rms is not met (Design failures, section The low-noise hold loop). The track noise is the kT/C of the 1 pF sampling capacitor, 54 uV to 68 uV. The hold loop gives the rest, 217 uV to 267 uV at out. The bench prints the ten largest device contributions to the hold noise (tools/noise_rank.py). At tt the amplifier's input pair makes 23 % of the hold noise power, and its folding sinks, top mirror and output stage, the trim DAC and S_sum the rest.
 
 ## Model and control logic
 
