@@ -23,6 +23,9 @@ module control (
   // steady from the second track. The rest covers the comparator's enable step.
   localparam int SettleCycles = 4;
 
+  // Falling edges from the release of rst_n to the first that the registers act on
+  localparam int ResetStages = 2;
+
   typedef enum logic [1:0] {
     Settle,
     SearchA,
@@ -38,14 +41,28 @@ module control (
   logic [1:0] sel_q;
   logic       run_q;
 
+  // Reset synchroniser
+  logic [ResetStages-1:0] reset_sync;
+  logic                   reset_n;
+
   // Keep or drop the bit under trial; swap inverts the comparator's sense
   logic [5:0] kept;
   assign kept = (cmp ^ swap) ? (code & ~bit_mask) : code;
 
+  // Assert reset at once and release it on a falling edge. A release that reached the
+  // registers straight from rst_n could split them across an edge, leaving the mode in Run
+  // with cal_done still low.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= '0;
+    else reset_sync <= {reset_sync[ResetStages-2:0], 1'b1};
+  end
+
+  assign reset_n = reset_sync[ResetStages-1];
+
   // Every register moves at the falling edge. A trial code applied here gets one ordinary
   // hold, which recharges the level-shift capacitor, and one track before its strobed hold.
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(negedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       mode      <= Settle;
       count     <= '0;
       code      <= 6'd32;
@@ -116,10 +133,9 @@ module control (
   end
 
   // Decode the registered channel
-  always_comb begin
-    ch_en = '0;
-    if (run_q) ch_en[sel_q] = 1'b1;
-  end
+  // The conditional operator passes an unknown run_q or sel_q on to ch_en, where the reset
+  // test sees it; an if statement would turn it into 0000.
+  assign ch_en = run_q ? 4'b0001 << sel_q : 4'b0000;
 
   assign trim_out = trim;
 

@@ -26,6 +26,23 @@ SOLVER = ".option method=gear"
 COARSE_RELTOL = "1e-3"
 COARSE_BENCHES = {"function", "psrr", "trimrange", "crosstalk"}
 
+
+
+def control_parameter(name):
+    """An integer localparam of rtl/control.sv."""
+    match = re.search(rf"localparam int {name} = (\d+);", (ROOT / "rtl" / "control.sv").read_text())
+    if not match:
+        raise SystemExit(f"gen_benches: no {name} in rtl/control.sv")
+    return int(match[1])
+
+
+# Falling edges of the settle, and of the reset synchroniser ahead of it, as control.sv counts them
+SETTLE_FALLS = control_parameter("SettleCycles")
+RESET_FALLS = control_parameter("ResetStages")
+
+# First track of the selected channel after rst_n is released just after fall(0) with trim_load high
+FIRST_TRACK = 3 + RESET_FALLS
+
 SIN_BIN = 31
 TONE_BIN = 7
 POINTS = 64
@@ -257,7 +274,7 @@ def function_deck(name="function", title="function bench", power=False):
 def power_deck():
     deck = Deck("power", "power bench")
     release = fall(0) + 20
-    first = 3
+    first = FIRST_TRACK
     sel_events = [(rise(first + 3 + 4 * index) + 25, index) for index in range(1, 4)]
     channel(deck, rst_release=release, trim_load=1, trim_in=64, sel_events=sel_events,
             pads=[f"DC {value}" for value in FUNCTION_PADS])
@@ -283,7 +300,7 @@ def spectral_deck(name, title, pads, ripple=None, settle=RECORD_SETTLE, floor_af
     """64 held samples after trim_load; with floor_after, 64 more from that cycle on, written to floor.txt."""
     deck = Deck(name, title)
     release = fall(0) + 20
-    first = 3 + settle
+    first = FIRST_TRACK + settle
     channel(deck, ripple=ripple, rst_release=release, trim_load=1, trim_in=64, pads=pads)
     records = [("held.txt", first)] + ([("floor.txt", floor_after)] if floor_after else [])
     stop = sample_time(records[-1][1] + POINTS - 1) + 2
@@ -315,7 +332,7 @@ def crosstalk_deck(floor=False):
         return spectral_deck("crosstalk", "crosstalk bench", ["DC 0.6", tone, "DC 0.6", "DC 0.6"])
 
     settle = RECORD_SETTLE
-    last = sample_time(3 + settle + POINTS - 1)
+    last = sample_time(FIRST_TRACK + settle + POINTS - 1)
 
     # Cancel the tone at its first zero crossing after the last held sample with a second
     # source in series, so a floor record with the aggressor at DC follows in the same run.
@@ -330,17 +347,8 @@ def crosstalk_deck(floor=False):
 
 # Calibration: from the power-up, then held samples of pad0
 
-def settle_falls():
-    """Falling edges of the settle after the release of rst_n, as control.sv counts them."""
-    match = re.search(r"localparam int SettleCycles = (\d+);", (ROOT / "rtl" / "control.sv").read_text())
-    if not match:
-        raise SystemExit("gen_benches: no SettleCycles in rtl/control.sv")
-    return int(match[1])
-
-
-SETTLE_FALLS = settle_falls()
 SEARCH_FALLS = 12                # falling edges of one search
-CAL_DONE_FALL = 1 + SETTLE_FALLS + 2 * SEARCH_FALLS  # falling edge that raises cal_done, counted as fall()
+CAL_DONE_FALL = 1 + RESET_FALLS + SETTLE_FALLS + 2 * SEARCH_FALLS  # falling edge that raises cal_done, counted as fall()
 
 
 def calibration_deck():
@@ -351,7 +359,7 @@ def calibration_deck():
     # The run ends just after the planned samples. Every later instant comes from the measured
     # cal_done edge, so a calibration that ends late pushes its samples past the end and the
     # measures fail instead of reading a trial code's offset.
-    raw_cycle = SETTLE_FALLS       # the last hold of the settle, before the first strobe
+    raw_cycle = RESET_FALLS + SETTLE_FALLS  # the last hold of the settle, before the first strobe
     planned = [CAL_DONE_FALL + 2, CAL_DONE_FALL + 3]
     stop = sample_time(planned[-1]) + 2
     deck.control.insert(0, f"tran {STEP:g}n {stop:g}n")
@@ -421,7 +429,7 @@ def leakage_deck():
     deck = Deck("leakage", "leakage bench")
     release = fall(0) + 20
     stretches = []
-    for running in (3, 3 + 4 + int(LEAK_SETTLE / PERIOD) + 1):
+    for running in (FIRST_TRACK, FIRST_TRACK + 4 + int(LEAK_SETTLE / PERIOD) + 1):
         stop = rise(running + 4) + 20
         stretches.append({"window": (rise(running + 2), rise(running + 4)), "stop": stop, "end": stop + LEAK_SETTLE,
                           "start": rise(running - 1) + 20})
@@ -517,12 +525,12 @@ def trim_range_deck():
     deck = Deck("trimrange", "trim range bench")
     resets, codes, samples = [], [], []
     for index, code in enumerate(RANGE_CODES):
-        base = 7 * index
+        base = (7 + RESET_FALLS) * index
         if index:
             resets.append((rise(base - 1) + 20, 0))
         resets.append((fall(base) + 20, 1))
         codes.append((0 if not index else rise(base - 1) + 30, code))
-        samples.append(base + 5)
+        samples.append(base + 5 + RESET_FALLS)
     channel(deck, rst_release=resets, trim_load=1, trim_in=codes, pads=["DC 0.6"] * 4)
     deck.control.insert(0, f"tran {STEP:g}n {sample_time(samples[-1]) + 2:g}n")
     for code, cycle in zip(RANGE_CODES, samples):

@@ -26,7 +26,7 @@ AGREEMENT_RELTOL = "3e-5"
 # The sfdr bench's clock rises first at 6010 ns and the model's at 50 ns; the model's record
 # starts at the sfdr bench's first held sample
 TIME_SHIFT_NS = gen_benches.FIRST_EDGE - 50.0
-FIRST_SAMPLE_NS = gen_benches.sample_time(3 + gen_benches.RECORD_SETTLE) - TIME_SHIFT_NS
+FIRST_SAMPLE_NS = gen_benches.sample_time(gen_benches.FIRST_TRACK + gen_benches.RECORD_SETTLE) - TIME_SHIFT_NS
 
 
 class BenchError(RuntimeError):

@@ -8,11 +8,16 @@ module control_tb;
   localparam real ResolveNs = 10.0;
   localparam real MemoryGain = 0.08;
 
-  logic       clk = 1'b0;
+  // Rising edges from the release to cal_done, two of them for the reset synchroniser
+  localparam int CalibrationCycles = 31;
+  localparam int LoadCycles = 4;
+
+  // The clock stays unknown until the reset test has run
+  logic       clk = 1'bx;
   logic       rst_n = 1'bx;
-  logic [1:0] sel = 2'd0;
-  logic       trim_load = 1'b0;
-  logic [6:0] trim_in = 7'd0;
+  logic [1:0] sel = 2'bxx;
+  logic       trim_load = 1'bx;
+  logic [6:0] trim_in = 7'bx;
   logic       cmp = 1'bx;
   logic [6:0] trim;
   logic       swap, cal, cal_hold, strobe_en, cal_done, cal_clip;
@@ -95,7 +100,7 @@ module control_tb;
       if (ch_en !== 4'd0) fail("a channel is enabled during calibration");
     end
     runs++;
-    if (cycles > 29) fail($sformatf("calibration took %0d cycles", cycles));
+    if (cycles > CalibrationCycles) fail($sformatf("calibration took %0d cycles", cycles));
     @(negedge clk);
     #1 check_known("after calibration");
     if (cal !== 1'b0) fail("cal still high after calibration");
@@ -113,9 +118,18 @@ module control_tb;
     static real comparator_offsets[5] = '{0.0, 4.0, -4.0, 16.0, -16.0};
     real amp_mv;
 
-    // Check reset and the first strobe
+    // Check reset with every other input unknown
     #1 rst_n = 1'b0;
-    #1 check_known("at reset");
+    #1 check_known("in reset, inputs unknown");
+    if (cal !== 1'b1 || cal_done !== 1'b0 || ch_en !== 4'd0) fail("reset state, inputs unknown");
+
+    // Define the inputs and start the clock
+    sel = 2'd0;
+    trim_load = 1'b0;
+    trim_in = 7'd0;
+    clk = 1'b0;
+
+    // Check the first strobe
     reset_and_release();
     strobes = 0;
     repeat (5) @(posedge clk);
@@ -141,8 +155,9 @@ module control_tb;
     trim_in = 7'd85;
     strobes = 0;
     reset_and_release();
-    repeat (2) @(posedge clk);
-    #1 if (cal_done !== 1'b1 || trim !== 7'd85) fail("trim_load did not restore the code in 2 cycles");
+    repeat (LoadCycles) @(posedge clk);
+    #1 if (cal_done !== 1'b1 || trim !== 7'd85)
+      fail($sformatf("trim_load did not restore the code in %0d cycles", LoadCycles));
     @(negedge clk);
     #1 if (cal !== 1'b0 || strobes != 0) fail("trim_load ran a search");
     check_known("after trim_load");

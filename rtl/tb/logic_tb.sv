@@ -7,6 +7,10 @@ module logic_tb;
 
   localparam real Period = 100.0;
 
+  // Falling edges from the release to cal_done, two of them for the reset synchroniser
+  localparam int CalibrationCycles = 30;
+  localparam int LoadCycles = 3;
+
   real pad0, pad1, pad2, pad3, vdd, vref, vcm, out;
   logic       clk;
   logic       rst_n;
@@ -106,7 +110,7 @@ module logic_tb;
       if (dut.ch_en !== 4'd0) fail("a channel is enabled during calibration");
     end
     calibrations++;
-    if (cycles > 29) fail($sformatf("calibration took %0d cycles", cycles));
+    if (cycles > CalibrationCycles) fail($sformatf("calibration took %0d cycles", cycles));
     @(negedge clk);
     #1 if (dut.cal !== 1'b0) fail("cal still high after calibration");
 
@@ -126,13 +130,50 @@ module logic_tb;
     end
   endtask
 
+  // Release rst_n near a falling edge and follow the logic to cal_done
+  task automatic release_near_fall(input real offset, input logic load);
+    int cycles;
+    trim_load = load;
+    trim_in = 7'd85;
+    strobes = 0;
+    @(negedge clk);
+    rst_n = 1'b0;
+    repeat (2) @(negedge clk);
+    @(posedge clk);
+    #(Period / 2 + offset) rst_n = 1'b1;
+
+    // Wait for cal_done, checking every output at each falling edge
+    cycles = 0;
+    while (cal_done !== 1'b1 && cycles < 80) begin
+      @(negedge clk);
+      #1 cycles++;
+      count_unknown($sformatf("release at %0.2f ns, trim_load %b", offset, load));
+    end
+    if (cal_done !== 1'b1) begin
+      fail($sformatf("release at %0.2f ns, trim_load %b: no cal_done", offset, load));
+      return;
+    end
+    if (dut.logic_core.mode !== 2'd3)
+      fail($sformatf("release at %0.2f ns, trim_load %b: cal_done outside Run", offset, load));
+
+    // Check the code and the run a few cycles on
+    repeat (3) @(negedge clk);
+    #1 count_unknown($sformatf("release at %0.2f ns, trim_load %b, running", offset, load));
+    if (cal_done !== 1'b1 || dut.logic_core.mode !== 2'd3 || dut.cal !== 1'b0)
+      fail($sformatf("release at %0.2f ns, trim_load %b: left Run", offset, load));
+    if (load && (trim_out !== 7'd85 || strobes != 0))
+      fail($sformatf("release at %0.2f ns: code %0d and %0d strobes for the stored 85", offset, trim_out, strobes));
+    if (!load && strobes == 0)
+      fail($sformatf("release at %0.2f ns: no search", offset));
+  endtask
+
   initial begin
     static real comparator_offsets[5] = '{0.0, 4e-3, -4e-3, 16e-3, -16e-3};
     real nominal_cmp_offset, step, span, offset;
     logic tenths;
     tenths = $test$plusargs("tenths");
 
-    // Reset test: every logic input unknown, then defined with rst_n low
+    // Reset test: every logic input unknown, then rst_n low alone
     clk = 1'bx;
     rst_n = 1'bx;
     sel = 2'bxx;
@@ -147,7 +188,10 @@ module logic_tb;
     pad3 = 0.6;
     #(Period);
     rst_n = 1'b0;
-    #1 clk = 1'b0;
+    #1 count_unknown("in reset, inputs unknown");
+
+    // Define the other inputs with rst_n still low
+    clk = 1'b0;
     sel = 2'd0;
     trim_load = 1'b0;
     trim_in = 7'd64;
@@ -163,8 +207,16 @@ module logic_tb;
     count_unknown("after reset");
     $display("logic_tb: reset test done, %0d unknown outputs", unknown_outputs);
 
-    // Calibrate over the raw offset range, at five comparator offsets
+    // Release rst_n from 1.5 ns before to 1.5 ns after a falling edge
     nominal_cmp_offset = dut.cmp_offset;
+    for (int load = 0; load < 2; load++) begin
+      for (int step_index = -6; step_index <= 6; step_index++) release_near_fall(0.25 * step_index, load[0]);
+    end
+    $display("logic_tb: releases near the falling edge done, %0d failures, %0d unknown outputs",
+             failures, unknown_outputs);
+    trim_load = 1'b0;
+
+    // Calibrate over the raw offset range, at five comparator offsets
     step = search_step();
     span = 25e-3;
     foreach (comparator_offsets[k]) begin
@@ -218,8 +270,9 @@ module logic_tb;
     trim_in = 7'd85;
     strobes = 0;
     reset_and_release();
-    repeat (2) @(negedge clk);
-    #1 if (cal_done !== 1'b1 || trim_out !== 7'd85) fail("trim_load did not restore the code in 2 cycles");
+    repeat (LoadCycles) @(negedge clk);
+    #1 if (cal_done !== 1'b1 || trim_out !== 7'd85)
+      fail($sformatf("trim_load did not restore the code in %0d cycles", LoadCycles));
     repeat (40) @(negedge clk);
     if (dut.cal !== 1'b0 || strobes != 0) fail("trim_load ran a search");
     count_unknown("after trim_load");
