@@ -34,3 +34,6 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 
 # One thread
 export NUM_CORES = 1
+
+# Recovery and removal of the synchronised reset, after the final report
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/recovery_removal.tcl

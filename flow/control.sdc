@@ -29,11 +29,11 @@ set_input_delay -clock clk -clock_fall -max 5.0 $edge_inputs
 set_input_delay -clock clk -clock_fall -min 0.3 $edge_inputs
 
 # Asynchronous reset
-# rst_n is released with no relation to clk, so its path keeps only a bound
-# on delay and has no hold check.
-set_input_delay -clock clk -max 0.0 [get_ports rst_n]
-set_max_delay 10.0 -ignore_clock_latency -from [get_ports rst_n]
-set_false_path -hold -from [get_ports rst_n]
+# rst_n gets no input delay, so no check is made on it. Its release has no relation to clk,
+# and it reaches only the reset pins of the two synchroniser flops, where the second flop
+# absorbs a release inside the recovery window of the first. The synchroniser's output is
+# an ordinary falling-edge launch, and its recovery and removal checks at every other
+# register are timed like setup and hold.
 
 # Outputs
 # Every output moves at the falling edge. The buffers in clkgen and the switch drivers

@@ -37,16 +37,53 @@ def test_clean_run_prints_its_figures():
     result = run_reader(CLEAN)
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == [
-        "setup_slack_ns = 8.61",
-        "hold_slack_ns = 0.13",
+        "setup_slack_ns = 27.81",
+        "hold_slack_ns = 0.12",
+        "recovery_slack_ns = 97.94",
+        "removal_slack_ns = 0.16",
         "violations = 0",
     ]
 
 
 def test_clean_slacks_come_from_both_sections():
     setup, hold = flow_report.slacks(CLEAN / "6_finish.rpt")
-    assert setup == pytest.approx(8.61)
-    assert hold == pytest.approx(0.13)
+    assert setup == pytest.approx(27.81)
+    assert hold == pytest.approx(0.12)
+
+
+# Recovery and removal of the synchronised reset
+def test_clean_reset_slacks_cover_both_corners():
+    recovery, removal = flow_report.reset_slacks(CLEAN / "6_recovery_removal.rpt")
+    assert recovery == pytest.approx(97.94)
+    assert removal == pytest.approx(0.16)
+
+
+def test_worse_removal_sets_the_hold_figure(tmp_path):
+    text = (CLEAN / "6_recovery_removal.rpt").read_text()
+    fast = text.index("finish removal fast")
+    text = text[:fast] + text[fast:].replace("0.16 (MET)", "-0.05 (VIOLATED)", 1).replace(
+        "0.16   slack (MET)", "-0.05   slack (VIOLATED)", 1)
+    folder = broken_copy(tmp_path, "6_recovery_removal.rpt", text)
+    values = flow_report.figures(folder, folder)
+    assert values["removal_slack_ns"] == pytest.approx(-0.05)
+    assert values["hold_slack_ns"] == pytest.approx(-0.05)
+
+
+def test_reset_section_without_checks_fails(tmp_path):
+    lines = (CLEAN / "6_recovery_removal.rpt").read_text().splitlines()
+    start = lines.index("finish recovery slow") + 2
+    end = lines.index("finish recovery fast") - 2
+    text = "\n".join(lines[:start] + ["No paths found."] + lines[end:]) + "\n"
+    folder = broken_copy(tmp_path, "6_recovery_removal.rpt", text)
+    with pytest.raises(flow_report.ReportError, match="'finish recovery slow' lists no recovery check"):
+        flow_report.reset_slacks(folder / "6_recovery_removal.rpt")
+
+
+def test_reset_section_at_the_wrong_corner_fails(tmp_path):
+    text = (CLEAN / "6_recovery_removal.rpt").read_text().replace("Corner: slow", "Corner: fast", 1)
+    folder = broken_copy(tmp_path, "6_recovery_removal.rpt", text)
+    with pytest.raises(flow_report.ReportError, match="timed at corner fast"):
+        flow_report.reset_slacks(folder / "6_recovery_removal.rpt")
 
 
 # Routing violations
@@ -96,7 +133,8 @@ def test_unparsed_line_fails(tmp_path):
     assert result.stdout == ""
 
 
-@pytest.mark.parametrize("name", ["6_finish.rpt", "5_2_route.log", "5_route_drc.rpt", "drt_antennas.log"])
+@pytest.mark.parametrize("name", ["6_finish.rpt", "6_recovery_removal.rpt", "5_2_route.log", "5_route_drc.rpt",
+                                  "drt_antennas.log"])
 def test_missing_report_fails(tmp_path, name):
     folder = tmp_path / "reports"
     shutil.copytree(CLEAN, folder)

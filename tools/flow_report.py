@@ -7,6 +7,7 @@ import re
 import sys
 
 FINISH_REPORT = "6_finish.rpt"
+RESET_REPORT = "6_recovery_removal.rpt"
 ROUTE_LOG = "5_2_route.log"
 DRC_REPORT = "5_route_drc.rpt"
 ANTENNA_REPORT = "drt_antennas.log"
@@ -17,6 +18,8 @@ NUMBER = r"-?\d+(?:\.\d+)?"
 WORST_SLACK = re.compile(rf"^worst slack (max|min) ({NUMBER})$")
 PATH_SLACK = re.compile(rf"^\s*({NUMBER})\s+slack \((MET|VIOLATED)\)$")
 CORNER = re.compile(r"^Corner: (\S+)$")
+END_ROW = re.compile(rf"^\S+ \(\S+\)\s+{NUMBER}\s+{NUMBER}\s+({NUMBER}) \((?:MET|VIOLATED)\)$")
+CHECK = re.compile(r"^Endpoint: \S+ \((\w+) check against .*\)$")
 DRC_TYPE = re.compile(r"^violation type: \S.*$")
 DRC_SOURCES = re.compile(r"^\s+srcs:( \S+)+$")
 DRC_BOX = re.compile(rf"^\s+bbox = \(({NUMBER}), ({NUMBER})\) - \(({NUMBER}), ({NUMBER})\) on Layer \S+$")
@@ -104,6 +107,37 @@ def slacks(path):
     return min([worst["max"]] + setup), min(hold + ([worst["min"]] if "min" in worst else []))
 
 
+def reset_slacks(path):
+    """Worst recovery and removal slack at the registers that the reset synchroniser releases."""
+    found = sections(read(path))
+    worst = {}
+    for check in ("recovery", "removal"):
+        for corner in sorted(CORNERS):
+            title = f"finish {check} {corner}"
+            lines = section(found, title, path)
+
+            # Every endpoint, then the worst path in full
+            endpoints = []
+            for line in lines:
+                match = END_ROW.match(line.strip())
+                if match:
+                    endpoints.append(float(match.group(1)))
+                match = CORNER.match(line)
+                if match and match.group(1) != corner:
+                    raise ReportError(f"{path}: '{title}' was timed at corner {match.group(1)}")
+                match = CHECK.match(line)
+                if match and match.group(1) != check:
+                    raise ReportError(f"{path}: '{title}' holds a {match.group(1)} check")
+            if not endpoints:
+                raise ReportError(f"{path}: '{title}' lists no {check} check")
+            worst_path = min(path_slacks(lines, title, path))
+            if abs(worst_path - min(endpoints)) > 0.005:
+                raise ReportError(f"{path}: '{title}' gives {worst_path} on its worst path "
+                                  f"and {min(endpoints)} on its endpoints")
+            worst[check] = min(worst.get(check, worst_path), worst_path)
+    return worst["recovery"], worst["removal"]
+
+
 def last_count(lines, pattern, marker, path):
     count = None
     for line in lines:
@@ -149,11 +183,15 @@ def figures(reports, logs):
     reports = pathlib.Path(reports)
     logs = pathlib.Path(logs)
     setup, hold = slacks(reports / FINISH_REPORT)
+    recovery, removal = reset_slacks(reports / RESET_REPORT)
     routing = routing_violations(reports / DRC_REPORT, logs / ROUTE_LOG)
     antennas = antenna_violations(reports / ANTENNA_REPORT, logs / ROUTE_LOG)
+    # The rows read recovery with setup and removal with hold
     return {
-        "setup_slack_ns": setup,
-        "hold_slack_ns": hold,
+        "setup_slack_ns": min(setup, recovery),
+        "hold_slack_ns": min(hold, removal),
+        "recovery_slack_ns": recovery,
+        "removal_slack_ns": removal,
         "violations": routing + antennas,
     }
 
@@ -172,6 +210,8 @@ def main():
 
     print(f"setup_slack_ns = {values['setup_slack_ns']:.2f}")
     print(f"hold_slack_ns = {values['hold_slack_ns']:.2f}")
+    print(f"recovery_slack_ns = {values['recovery_slack_ns']:.2f}")
+    print(f"removal_slack_ns = {values['removal_slack_ns']:.2f}")
     print(f"violations = {values['violations']}")
     return 0
 
