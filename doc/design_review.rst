@@ -196,13 +196,13 @@ The channel with bootswitch, sampcap and amp drawn, the real-number model, contr
    * - G7
      - The reset test can't see an unknown channel enable, because the decoder turns an unknown run_q or sel_q into 0000.
      - major
-     - Open.
-     - None yet.
+     - Fixed. The decoder is a conditional operator (``run_q ? 4'b0001 << sel_q : '0``), which passes an unknown on to ``ch_en``. Both testbenches check every output once with rst_n low and every other input, the clock among them, still unknown.
+     - The row ``logic_reset`` (``python3 tools/model_bench.py logic``) and ``tests/test_control.py``. The planted faults ``reset_off_channel_register`` (reset taken off run_q and sel_q) and ``channel_run_without_reset`` (run_q in a process with no reset) must fail ``logic_reset``. On commit 4d74f38 the logic bench printed 12 and 1 unknown outputs with these patches and 0 without, and ``control_tb`` 2 and 1.
    * - G8
      - rst_n is released asynchronously with no synchroniser, and the flow's recovery check is replaced by a max-delay bound.
      - major
-     - Open.
-     - None yet.
+     - Fixed. rst_n is asserted at once and released through a two-flop synchroniser on the falling edge, which adds two falling edges to the calibration (cal_done at the 30th falling edge after the release). ``flow/control.sdc`` has no bound and no false path on the reset, and the synchroniser's output gets recovery and removal checks at all 42 registers it releases.
+     - The rows ``flow_setup`` and ``flow_hold`` read the worst recovery and removal slack (Layout flow of the control logic, section Reset): 97.94 ns and 0.16 ns in ``signoff sim signoff/muxsampler.toml flow`` on commit 4d74f38. ``logic_tb`` releases rst_n from 1.5 ns before to 1.5 ns after a falling edge in 0.25 ns steps, with trim_load high and low, and checks that cal_done rises only in run, that the stored code is loaded, and that no output is unknown. ``tests/test_flow_report.py`` fails a report without recovery checks.
    * - G9
      - The spectrum tool accepted a tone 1e-4 bins off its bin and reported its leakage as a 77.9 dB spur, and the garbled test record failed on its length before its bad line was read.
      - minor

@@ -51,6 +51,8 @@ The figures come from the CI run of commit 5a1ab41 (`.ci/run` on a clean clone w
 
 The noise row is an estimate from `.noise`, because ngspice has no periodic noise analysis. The held sample carries 223 uV to 275 uV rms input-referred against the project's 180 uV, and the row stands open after six recorded attempts at a low-noise hold loop (Design failures, section The low-noise hold loop). Against the CI run of commit 5d67726, made before the amplifier was redrawn, supply rejection is 0.3 dB to 2.8 dB lower, crosstalk at tt is -83.6 dBc against -94.5 dBc, sfdr_fast_hot is 84.8 dB against 87.5 dB, sfdr at ss_cold 78.9 dB against 79.5 dB, the stability rows 0.1 to 0.4 degrees lower, and start-up up to 0.16 us longer. The first and the present amplifier schematics give the same supply rejection (49.90 dB and 49.87 dB) and crosstalk (-87.53 dBc) at tt (`signoff sim signoff/muxsampler.toml psrr --corner tt --schematic`, and crosstalk likewise), so those two moved with the extraction of the redrawn amplifier and the solver's scatter at their tolerance of 1e-3, not with the circuit. The only change to the load of the bias is the 50 ns filter on vbn inside the amplifier. No run separated its share of the start-up time.
 
+Since that run, rst_n is released through a two-flop synchroniser, which adds two falling edges to the calibration. On commit 4d74f38 `signoff sim signoff/muxsampler.toml calibration --corner tt --samples 0` gave 30 calibration cycles and an offset of 0.1235 mV, `signoff sim signoff/muxsampler.toml function --corner tt` gave 0.3281 mV, and `signoff sim signoff/muxsampler.toml flow` gave a setup slack of 27.81 ns, a hold slack of 0.12 ns, recovery and removal slack of 97.94 ns and 0.16 ns, and no violation. `python3 tools/model_bench.py logic` gave no failure and no unknown output. The other rows were not rerun.
+
 The source column says what each figure is simulated on: "extracted core" is the whole channel at transistor level with the drawn blocks (bootswitch, sampcap, amp, comparator) extracted from their layouts and the other blocks from their schematics with estimated wire loads, "model" the real-number model, and "routed logic" control.sv after the OpenROAD flow. doc/datasheet.md gives the same table with the curves.
 
 ## Commands
@@ -63,7 +65,7 @@ The project needs these tools on PATH: `signoff` (the sign-off command, installe
 | `make ci` | Runs what CI runs: the bench check, the pytest tests, the layout rule check and `signoff run` on every configuration in `signoff/`, then prints the CPU time of the sign-off runs, the time of each bench (tools/bench_cpu.py) and `signoff/pending`. |
 | `make layout` | Draws sampcap, bootswitch, amp and comparator in Magic into build/gds. |
 | `make rules` | Checks LU.b and the wide-metal spacing rules on the drawn blocks with tools/layout_rules.py. |
-| `make flow` | Places and routes the control logic with the stock ORFS flow into build/flow and prints its worst setup and hold slack and its routing and antenna violations. |
+| `make flow` | Places and routes the control logic with the stock ORFS flow into build/flow and prints its worst setup, hold, recovery and removal slack and its routing and antenna violations. |
 | `make extracted` | Extracts bootswitch, amp and comparator with `signoff extract` and merges the parallel fingers of each into build/extracted/NAME.merged.spice, which the channel benches simulate. |
 | `signoff sim signoff/muxsampler.toml model --corner tt` | Runs the block decks of benches/model at one corner, writes the model's parameters and runs the real-number model for 64 and 1024 held samples and one calibration. |
 | `make offset-sweep` | Calibrates the model over raw offsets of -25 mV to +25 mV in tenths of a search step, at five comparator offsets (doc/model.md). |

@@ -102,6 +102,8 @@ rst_n is released 20 ns into hold 1. The held output is steady to within 16 uV f
 
 trim_load restores its code at the first falling edge after the release. From hold 5 on, every held sample equals the sample 64 cycles later within the solver's own scatter at reltol 3e-4 (the 11 uV at hold 10 is of that kind). The sfdr, supply rejection and crosstalk records therefore start at hold 6, three cycles after trim_load, where the sfdr record used to start at hold 11.
 
+This study ran before control released rst_n through its two-flop synchroniser, which delays every step of control by two falling edges. The calibration bench therefore reads `raw_offset_mv` at hold 6, trim_load restores its code at the third falling edge after the release, and the records start at hold 8, still three cycles after trim_load. The study was not rerun with the synchroniser.
+
 ## Choice
 
 The SFDR needs 3e-4. At 1e-3 the held samples move by 0.12 mV to 0.15 mV rms against 3e-5, and the SFDR falls by 17 dB at tt and 6 dB at ss_cold, so the figure would measure the solver. At 3e-4 it lies within 3.5 dB of the 3e-5 run at tt, where the spurs are near -92 dBc, and 1.4 dB at ss_cold.

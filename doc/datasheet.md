@@ -14,7 +14,7 @@ The sampling capacitor, the bootstrapped switches, the amplifier and the compara
 | vcm | input | 0.3 V | amplifier common mode, low impedance |
 | clk | input | 0 to vdd | 10 MHz, high is track |
 | sel[1:0] | input | 0 to vdd | channel, registered at the falling clk edge |
-| rst_n | input | 0 to vdd | low resets and, on release, starts a calibration |
+| rst_n | input | 0 to vdd | low resets at once, and its release, synchronised to the falling clk edge, starts a calibration |
 | trim_load | input | 0 to vdd | high at reset release restores trim_in instead of searching |
 | trim_in[6:0] | input | 0 to vdd | stored trim code, in half steps |
 | cal_done | output | 0 to vdd | calibration finished |
@@ -31,8 +31,8 @@ The sampling capacitor, the bootstrapped switches, the amplifier and the compara
 | held output | settled for the last few nanoseconds of hold; the benches read it 3 ns before the next rising clk edge |
 | sel[1:0] | registered at the falling clk edge; takes effect at the next track |
 | rst_n | low for at least 5 us after vdd reaches 1.08 V; the benches release it 20 ns after a falling clk edge |
-| calibration | cal_done rises at the 28th falling clk edge after rst_n rises |
-| trim_load | sampled at the first falling edge after rst_n rises; trim_in applies and cal_done rises there |
+| calibration | cal_done rises at the 30th falling clk edge after rst_n rises, 2.9 us to 3.0 us at 10 MS/s |
+| trim_load | sampled at the third falling edge after rst_n rises; trim_in applies and cal_done rises there |
 
 ## Operation
 
@@ -55,16 +55,19 @@ sel[1:0] is registered at the falling edge of clk and reaches the switches throu
 
 ### Calibration
 
-You must hold rst_n low for at least 5 us after vdd reaches 1.08 V, so that the bias has started. On release, control runs this sequence.
+You must hold rst_n low for at least 5 us after vdd reaches 1.08 V, so that the bias has started. rst_n resets every register of control at once, with or without a clock. Its release passes a two-flop synchroniser clocked on the falling edge of clk, so every register leaves reset on the same falling edge, whenever rst_n rises. On release, control runs this sequence.
 
 | State | Cycles | What happens |
 |---|---|---|
+| synchroniser | 2 | the release passes the two flops, every other register still in reset |
 | settle | 4 | S_cal tracks vref, trim at mid-scale (code 64), the comparator is powered |
 | search A | 12 | SAR over the six-bit code, two cycles a bit, comparator inputs straight |
 | search B | 12 | the same with the comparator inputs swapped |
 | run | | trim = A + B + 1 in half steps, cal_done high, channel from sel |
 
-Every register of control moves at the falling edge of clk. In each bit the trial code is applied at a falling edge, so an ordinary hold with the new code recharges the level-shift capacitor before the next track. At the following falling edge control asserts cal_hold, the next track is skipped, and the comparator is strobed at the rising edge in the middle of the long hold. Control reads the decision at the next falling edge and applies the next trial code there. cal_done rises at the 28th falling edge after the release of rst_n, and the first channel track follows two cycles later. With trim_load high at release, trim_in is applied at the first falling edge and cal_done rises with it.
+Every register of control moves at the falling edge of clk. In each bit the trial code is applied at a falling edge, so an ordinary hold with the new code recharges the level-shift capacitor before the next track. At the following falling edge control asserts cal_hold, the next track is skipped, and the comparator is strobed at the rising edge in the middle of the long hold. Control reads the decision at the next falling edge and applies the next trial code there. cal_done rises at the 30th falling edge after the release of rst_n, and the first channel track follows two cycles later. At 10 MS/s that is 2.9 us to 3.0 us after the release, depending on where in the cycle rst_n rises (2.98 us in the calibration bench, which releases it 20 ns after a falling edge, in `signoff sim signoff/muxsampler.toml calibration --corner tt --samples 0` on commit 4d74f38). With trim_load high at release, trim_in is applied at the third falling edge and cal_done rises with it.
+
+A release that reached the registers straight from rst_n could free them on either side of a falling edge. With trim_load high the mode could then enter run while cal_done was still held in reset, and cal_done would never rise (Design review, finding G8). The synchroniser's output is timed like any register, with recovery and removal checks at every register it releases (Layout flow of the control logic, section Timing constraints).
 
 ## Electrical characteristics
 
@@ -152,12 +155,12 @@ model/muxsampler.sv has the ports of the IP, with the pads, supplies and referen
 | SFDR, 1024 samples at 497/1024 fs (dB) | 94.9 | 79.3 | 77.7 | 91.7 | model |
 | SFDR, 64 samples at 31/64 fs (dB) | 94.9 | 79.3 | 77.7 | 91.7 | model |
 | offset after calibration (mV) | 0.299 | 0.028 | -0.004 | -0.061 | model |
-| calibration cycles | 32 | 32 | 32 | 32 | model |
+| calibration cycles | 30 | | | | model |
 | SFDR difference to the channel at tt (dB) | 2.1 | | | | model against extracted core |
 
-The logic testbench around the model reports no failure and no unknown output after reset, and `make offset-sweep` ends every one of 3,915 calibrations within half a step of the model's balance or with cal_clip set (doc/model.md). control.sv routes with the kit's OpenROAD flow to 326 cells with no routing or antenna violation, with a worst setup slack of 8.61 ns and a worst hold slack of 0.13 ns over the slow and fast Liberty corners with a 5 % derate (doc/flow.md).
+The logic testbench around the model reports no failure and no unknown output after reset, and `make offset-sweep` ends every one of 3,915 calibrations within half a step of the model's balance or with cal_clip set (doc/model.md). control.sv routes with the kit's OpenROAD flow to 347 cells with no routing or antenna violation. Over the slow and fast Liberty corners with a 5 % derate, the worst setup slack is 27.81 ns, the worst hold slack 0.12 ns, the worst recovery slack of the synchronised reset 97.94 ns and its worst removal slack 0.16 ns (doc/flow.md).
 
-The figures of the model come from the CI run named above, and those of the offset sweep from `make offset-sweep` with the typical parameters.
+The figures of the model come from the CI run named above, and those of the offset sweep from `make offset-sweep` with the typical parameters. The calibration cycles come from the record testbench with tests/cases/model/tt.params and `+calibrate` on commit 4d74f38, after the synchroniser was added. The model was not rerun at the other corners. The flow figures come from `signoff sim signoff/muxsampler.toml flow` on commit 4d74f38.
 
 ## Layout
 

@@ -93,3 +93,7 @@ The fix that was kept is the filter on vbn inside the amplifier (50 kOhm and 1 p
 ## Supply current of the amplifier's straps
 
 The supply straps of the redrawn amplifier were sized for 0.70 mA, a figure that no deck of the amplifier alone gave. The `amp_supply` deck feeds the amplifier from its own supply and return and gives 0.794 mA from vdd and 0.810 mA on vss at ff, 85 C and 1.32 V, because the trim DAC's current into the folding nodes also returns through the sinks. A 1 um strap then runs at 41 % of the 2 mA/um limit of SG13G2 Process Specification, section 2.15, in place of 35 %, and each four-via joint at 0.20 mA a via against 0.4 mA. The straps stay as drawn, and the layout script and Block benches, section Layout of the amplifier, give the measured current.
+
+## Reset release across a falling edge
+
+control took the release of rst_n straight to the asynchronous reset pins of its 42 registers, and the flow bounded that path at 10 ns in place of a recovery check. At the slow corner the release reached the registers between 0.25 ns and 1.07 ns apart, so a release up to about 1.4 ns before a falling edge could free some registers at that edge and others one edge later. With trim_load high the mode could then reach run while cal_done was still held in reset, and cal_done never rose (Design review, finding G8). The fix is a two-flop synchroniser clocked on the falling edge, whose output releases every other register. The flow now times recovery and removal from it, with 97.94 ns and 0.16 ns of slack on commit 4d74f38, and the calibration takes two falling edges more.

@@ -48,7 +48,7 @@ psr_gain is the small-signal transfer of the closed hold loop. The ripple that i
 
 tools/model_bench.py runs all three. The agreement bench takes its transistor record at reltol 1e-4, because at 3e-4 a held sample wanders by about 20 uV rms (doc/convergence.md), which is near the spurs it compares.
 
-The logic testbench first drives every logic input unknown, then defined with rst_n low, and counts unknown outputs of control and of the channel. It then calibrates the model over raw amplifier offsets of -25 mV to +25 mV, at comparator offsets of 0, +/-4 mV and +/-16 mV, and checks that each final code is within one code of the model's balance and leaves a residual within half a step, unless cal_clip is set. Half a step is the larger offset change from the final code to a neighbouring 7-bit code. It also checks cal_clip at +/-40 mV, the channel register and decoder with four pads at different levels, and trim_load.
+The logic testbench first drives every logic input unknown, pulls rst_n low and counts unknown outputs of control and of the channel while every other input, the clock among them, is still unknown. It counts them again with the inputs defined and with the clock running in reset. It then releases rst_n at 13 offsets from 1.5 ns before to 1.5 ns after a falling edge, with trim_load high and low, and checks that cal_done rises only in run, that trim_out is the stored code with trim_load high, and that no output is unknown after the release. It then calibrates the model over raw amplifier offsets of -25 mV to +25 mV, at comparator offsets of 0, +/-4 mV and +/-16 mV, and checks that each final code is within one code of the model's balance and leaves a residual within half a step, unless cal_clip is set. Half a step is the larger offset change from the final code to a neighbouring 7-bit code. It also checks cal_clip at +/-40 mV, the channel register and decoder with four pads at different levels, and trim_load.
 
 ## Offset sweep
 
