@@ -23,7 +23,7 @@ module control (
   // steady from the second track. The rest covers the comparator's enable step.
   localparam int SettleCycles = 4;
 
-  // Falling edges from the release of rst_n to the first that the registers act on
+  // Falling edges that the release of rst_n spends in the synchroniser
   localparam int ResetStages = 2;
 
   typedef enum logic [1:0] {
