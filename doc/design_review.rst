@@ -217,4 +217,4 @@ The channel with bootswitch, sampcap and amp drawn, the real-number model, contr
      - CI took 4.6 to 5.0 hours of CPU, so a 2-core machine would not land it within 120 minutes.
      - major
      - The cost of a full-circuit clock cycle fell from 6.2 s to 1.7 s of CPU at tt. clkgen is 108 hand-written transistors in place of 51 standard cells (310 transistors), with each non-overlap gap set by one slow edge, which halved the time points a cycle. The comparator's logic is hand-written gates and its drawn extraction is merged (87 devices in place of 111), and the bootswitch extraction is merged (14 devices in place of 23 in each of five instances). The calibration settles for four cycles in place of eight, every record starts three cycles after trim_load, and the crosstalk floor record moved to the convergence study. No row, corner, mismatch sample or record length was cut, and no tolerance changed.
-     - ``make signoff`` prints the CPU time of the sign-off runs and the time of each bench. The CI run of commit 5d67726 took 5,598 s of sign-off CPU and 1,054 s of wall time, and that of commit 5a1ab41, with the noise bench, 6,444 s and 1,279 s (doc/convergence.md, sections Where a channel run's time goes, Budget and Settle lengths).
+     - ``make signoff`` prints the CPU time of the sign-off runs and the time of each bench. The CI run of commit 5d67726 took 5,598 s of sign-off CPU and 1,054 s of wall time, and that of commit c3c3f4e, with the noise bench and the reset faults, 6,745 s and 1,256 s (doc/convergence.md, sections Where a channel run's time goes, Budget and Settle lengths).

@@ -25,21 +25,21 @@ The power-up at ss_cold costs about 20 s, against 6 s at tt, because the bias st
 
 ## Budget
 
-The budget gives each group of benches its share of the 10,800 s, with room for the power-down benches still to come. The last column is the CI run of commit 5a1ab41 (`.ci/run` on a clean clone with an empty HOME). Its bench figures are the time of each bench's runs, first to last write of each run folder, which `make signoff` prints after the sign-off runs (tools/bench_cpu.py). Each run is one ngspice or tool thread. During that run a layout job of two threads shared the 8-core machine, so some runs waited for a core and their spans sum to 7,082 s against the 6,444 s of CPU that the run printed. The column of commit 5d67726 was made alone on the machine and sums to 5,771 s against 5,598 s.
+The budget gives each group of benches its share of the 10,800 s, with room for the power-down benches still to come. The last column is the CI run of commit c3c3f4e (`.ci/run` on a clean clone with an empty HOME, alone on the 8-core machine). Its bench figures are the time of each bench's runs, first to last write of each run folder, which `make signoff` prints after the sign-off runs (tools/bench_cpu.py). Each run is one ngspice or tool thread. They sum to 7,175 s against the 6,745 s of CPU that the run printed, so some runs waited for a core. The column of commit 5d67726 sums to 5,771 s against 5,598 s.
 
-| Bench | Runs | Budget (s) | CI run of commit 5d75727 (s) | CI run of commit 5d67726 (s) | CI run of commit 5a1ab41 (s) |
+| Bench | Runs | Budget (s) | CI run of commit 5d75727 (s) | CI run of commit 5d67726 (s) | CI run of commit c3c3f4e (s) |
 |---|---:|---:|---:|---:|---:|
-| calibration | 24 | 3,600 | 5,917 | 1,569 | 1,911 |
-| sfdr and sfdr_fast_hot | 5 | 2,000 | 2,648 | 722 | 997 |
-| crosstalk | 4 | 1,200 | 2,227 | 358 | 395 |
-| psrr | 4 | 900 | 1,200 | 350 | 397 |
-| agreement and model | 5 | 900 | 1,726 | 879 | 1,035 |
+| calibration | 24 | 3,600 | 5,917 | 1,569 | 1,888 |
+| sfdr and sfdr_fast_hot | 5 | 2,000 | 2,648 | 722 | 866 |
+| crosstalk | 4 | 1,200 | 2,227 | 358 | 438 |
+| psrr | 4 | 900 | 1,200 | 350 | 449 |
+| agreement and model | 5 | 900 | 1,726 | 879 | 999 |
 | noise | 4 | 200 | | | 74 |
-| every other bench and fault, and the block configurations | | 1,700 | about 3,500 | 1,893 | 2,273 |
+| every other bench and fault, and the block configurations | | 1,700 | about 3,500 | 1,893 | 2,461 |
 | room for the power-down benches | | 300 | | | |
-| whole sign-off run (CPU that CI prints) | | 10,800 | 16,584 | 5,598 | 6,444 |
+| whole sign-off run (CPU that CI prints) | | 10,800 | 16,584 | 5,598 | 6,745 |
 
-The whole run is at 60 % of the limit, and a 2-core machine would take about 54 minutes for its sign-off runs. The noise bench is four `.noise` runs of about 19 s, with no transient. The sign-off CPU grew by 846 s from the run of commit 5d67726. The noise bench is 74 s of that. The rest is spread over the channel benches, which ran on the shared machine, and no run separated the share of the redrawn amplifier's extraction from it. The line of the other benches and faults is over its share, as before: leakage 352 s (eight runs), the five faults 605 s, function 344 s and the block configurations 252 s. The model bench (four runs of about 150 s) runs the seven block decks of the model at each corner, and the agreement bench (430 s) runs them again at tt before its transistor record.
+The whole run is at 62 % of the limit, and a 2-core machine would take about 56 minutes for its sign-off runs. The noise bench is four `.noise` runs of about 19 s, with no transient. The CI run of commit 5a1ab41, with the noise bench and the redrawn amplifier but before the reset synchroniser, took 6,444 s with a two-thread layout job beside it. The line of the other benches and faults is over its share: the seven faults take 886 s (the two new reset faults 116 s, open_channel_latch 446 s), leakage 382 s (eight runs), function 256 s and the block configurations 222 s. The model bench (four runs of about 142 s) runs the seven block decks of the model at each corner, and the agreement bench (431 s) runs them again at tt before its transistor record.
 
 ## Solver tolerance
 

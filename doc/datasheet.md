@@ -71,31 +71,31 @@ A release that reached the registers straight from rst_n could free them on eith
 
 ## Electrical characteristics
 
-The figures come from the CI run of commit 5a1ab41 (`.ci/run` on a clean clone with an empty HOME). It ended SIGNOFF PASS for amp, bootswitch, comparator and sampcap, and SIGNOFF OPEN for muxsampler, whose only failure is the project's noise row (section Noise). tools/results_table.py wrote the table from that run's spec/values.csv. A range is the spread over the mismatch samples, or over the `at` settings of a row, which then appear under the corner they start from (sfdr_fast_hot and stability_fast_hot_low run from ff_cold at 85 C). The sfdr row is judged on the extracted core: bootswitch, sampcap and amp come from their layouts, and the sfdr bench withholds sfdr_db when any of them is a schematic.
+The figures come from the CI run of commit c3c3f4e (`.ci/run` on a clean clone with an empty HOME). It ended SIGNOFF PASS for amp, bootswitch, comparator and sampcap, and SIGNOFF OPEN for muxsampler, whose only failure is the project's noise row (section Noise). tools/results_table.py wrote the table from that run's spec/values.csv. A range is the spread over the mismatch samples, or over the `at` settings of a row, which then appear under the corner they start from (sfdr_fast_hot and stability_fast_hot_low run from ff_cold at 85 C). The sfdr row is judged on the extracted core: bootswitch, sampcap and amp come from their layouts, and the sfdr bench withholds sfdr_db when any of them is a schematic.
 
 | Row | Unit | Source | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
 | function_tt | mV | extracted core | 0.3281 |  |  |  |
-| function | mV | extracted core | 0.3281 | 0.0733 | 0.0525 | 0.1121 |
-| sfdr | dB | extracted core | 93.68 | 82.83 | 78.9 | 86.33 |
+| function | mV | extracted core | 0.3281 | 0.0597 | 0.4174 | 0.12 |
+| sfdr | dB | extracted core | 93.1 | 82.18 | 79.21 | 85.89 |
 | offset | mV | extracted core | -0.04757 to 0.1354 | -0.1299 to 0.3381 | -0.1905 to 0.3238 | -0.1207 to 0.244 |
-| offset_before_trim | mV | extracted core | -0.3704 to 6.066 | -1.193 to 5.223 | -0.1999 to 5.985 | 1.29 to 7.662 |
-| calibration_cycles | cycles | extracted core | 28 | 28 | 28 | 28 |
-| psrr | dB | extracted core | 49.42 | 49.5 | 50.56 | 47.61 |
-| crosstalk | dBc | extracted core | -83.56 | -95.67 | -85.71 | -102.1 |
-| leakage | nA | extracted core | 0.4411 to 0.7111 | 0.2751 to 0.5202 | 0.2751 to 0.5202 | 0.7457 to 4.182 |
+| offset_before_trim | mV | extracted core | -0.3704 to 6.066 | -1.193 to 5.223 | -0.1999 to 5.985 | 1.29 to 7.652 |
+| calibration_cycles | cycles | extracted core | 30 | 30 | 30 | 30 |
+| psrr | dB | extracted core | 49.47 | 49.5 | 50.55 | 47.5 |
+| crosstalk | dBc | extracted core | -83.55 | -98.42 | -86.68 | -101.6 |
+| leakage | nA | extracted core | 0.4414 to 0.7111 | 0.2798 to 0.5202 | 0.2798 to 0.5202 | 0.7457 to 4.182 |
 | power | mW | extracted core | 0.6995 |  |  |  |
 | stability | deg | extracted core | 63.6 | 62.28 | 62.16 | 63.93 |
 | startup | us | extracted core | 0.9656 | 1.058 | 1.111 | 0.9494 |
-| model_agreement | dB | model against extracted core | 0.943 |  |  |  |
+| model_agreement | dB | model against extracted core | 1.968 |  |  |  |
 | model_sfdr_1024 | dB | model | 93.59 | 81.91 | 80.34 | 89.14 |
 | logic_bench | errors | model and control.sv in Icarus | 0 |  |  |  |
 | logic_reset | outputs | model and control.sv in Icarus | 0 |  |  |  |
-| flow_setup | ns | routed logic | 8.46 |  |  |  |
-| flow_hold | ns | routed logic | 0.13 |  |  |  |
+| flow_setup | ns | routed logic | 27.81 |  |  |  |
+| flow_hold | ns | routed logic | 0.12 |  |  |  |
 | flow_violations | violations | routed logic | 0 |  |  |  |
-| trim_range | mV | extracted core | 20.48 | 22.73 | 23.16 | 18.33 |
-| sfdr_fast_hot | dB | extracted core |  |  |  | 84.77 |
+| trim_range | mV | extracted core | 20.36 | 22.84 | 23.11 | 18.36 |
+| sfdr_fast_hot | dB | extracted core |  |  |  | 84.75 |
 | stability_fast_hot_low | deg | extracted core |  |  |  | 58.54 |
 | channel_break | ns | extracted core | 50.18 | 50.34 | 50.23 | 50.11 |
 | noise | uV | extracted core | 270.5 | 275.4 | 223.4 | 265.4 |
@@ -135,7 +135,7 @@ tools/plots.py drew these from the run folder of the CI run named above (`python
 
 ## Noise
 
-The noise of a held sample is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench of the channel (benches/noise.sp, the project's row `noise`) holds a copy of the channel in track and a copy in hold with DC levels on the switch gates, the drawn blocks from their extractions. It integrates the noise across Cs in track and the hold loop's noise at out from 1 kHz to 100 GHz, the whole band that the 2 pF SAR array samples, at held levels of 0.3 V, 0.6 V and 0.9 V, and takes the root-sum-square of the largest of each as the input-referred noise. The figures come from the CI run of commit 5a1ab41.
+The noise of a held sample is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench of the channel (benches/noise.sp, the project's row `noise`) holds a copy of the channel in track and a copy in hold with DC levels on the switch gates, the drawn blocks from their extractions. It integrates the noise across Cs in track and the hold loop's noise at out from 1 kHz to 100 GHz, the whole band that the 2 pF SAR array samples, at held levels of 0.3 V, 0.6 V and 0.9 V, and takes the root-sum-square of the largest of each as the input-referred noise. The figures come from the CI run of commit c3c3f4e.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---:|---:|---:|---:|
