@@ -97,3 +97,7 @@ The supply straps of the redrawn amplifier were sized for 0.70 mA, a figure that
 ## Reset release across a falling edge
 
 control took the release of rst_n straight to the asynchronous reset pins of its 42 registers, and the flow bounded that path at 10 ns in place of a recovery check. At the slow corner the release reached the registers between 0.25 ns and 1.07 ns apart, so a release up to about 1.4 ns before a falling edge could free some registers at that edge and others one edge later. With trim_load high the mode could then reach run while cal_done was still held in reset, and cal_done never rose (Design review, finding G8). The fix is a two-flop synchroniser clocked on the falling edge, whose output releases every other register. The flow now times recovery and removal from it, with 97.94 ns and 0.16 ns of slack on commit 4d74f38, and the calibration takes two falling edges more.
+
+## Metal5 vss strap of the redrawn amplifier
+
+The first redraw of the amplifier ended its Metal5 vss strap at the foot of the output return, short of the right-hand vss strap, whose four vias landed on a Metal5 pad of their own. DRC and LVS passed, because the Metal3 tracks still joined the two straps, but the right-hand strap did not carry its share of the return. The fix runs the Metal5 strap on to the right-hand strap, with the vss pin at that end, so the output return joins it beside the pin. `make rc-check` afterwards gave a layout share of the offset of 0.009 mV to 0.030 mV (Block benches, section Wire resistance of the amplifier).
