@@ -78,7 +78,7 @@ The sfdr, calibration, leakage, power, stability, start-up and channel change be
 
 A full-circuit clock cycle costs 1.7 s of CPU at tt and ss_cold, against 6.2 s and 6.8 s for the channel of commit 5d75727 (`make cost`, doc/convergence.md). clkgen, once 51 standard cells with long delay chains (310 transistors), is 108 hand-written transistors that set each non-overlap gap with one slow edge, which halved the time points a cycle. The comparator's logic is hand-written gates, the settle of the calibration is four cycles, and every record starts three cycles after trim_load, as the settle study of doc/convergence.md showed steady.
 
-The CI run of commit c3c3f4e (`.ci/run` on a clean clone with an empty HOME, alone on the 8-core machine) took 1,256 s of wall time, and its sign-off runs took 6,745 s of CPU time (1.9 hours), which `.ci/run` prints, against 10,800 s allowed. On a 2-core machine the sign-off runs would take about 56 minutes. The run of commit 5d67726, before the noise bench, the two reset faults and the synchroniser's two cycles, took 5,598 s. `make signoff` also prints the time of each bench, its runs' first to last write. In the run of commit c3c3f4e the 24 calibration runs took 1,888 s, the five sfdr runs 866 s, the model and agreement benches 999 s, the supply rejection and crosstalk benches about 440 s each and the four noise runs 74 s (doc/convergence.md, section Budget).
+The CI run of commit c3c3f4e (`.ci/run` on a clean clone with an empty HOME, alone on the 8-core machine) took 1,256 s of wall time, and its sign-off runs took 6,745 s of CPU time (1.9 hours), which `.ci/run` prints, against 10,800 s allowed. On a 2-core machine the sign-off runs would take about 56 minutes. A repeat of the whole CI on commit 4ab7ade, whose code is the same apart from the reason of one pending row, gave the same table and took 7,775 s of CPU and 1,497 s of wall time, about 65 minutes on 2 cores, so the CPU time of one run moves by about 15 % with the machine's load. The run of commit 5d67726, before the noise bench, the two reset faults and the synchroniser's two cycles, took 5,598 s. `make signoff` also prints the time of each bench, its runs' first to last write. In the run of commit c3c3f4e the 24 calibration runs took 1,888 s, the five sfdr runs 866 s, the model and agreement benches 999 s, the supply rejection and crosstalk benches about 440 s each and the four noise runs 74 s (doc/convergence.md, section Budget).
 
 ## Layout of the repository
 

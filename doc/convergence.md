@@ -39,7 +39,7 @@ The budget gives each group of benches its share of the 10,800 s, with room for 
 | room for the power-down benches | | 300 | | | |
 | whole sign-off run (CPU that CI prints) | | 10,800 | 16,584 | 5,598 | 6,745 |
 
-The whole run is at 62 % of the limit, and a 2-core machine would take about 56 minutes for its sign-off runs. The noise bench is four `.noise` runs of about 19 s, with no transient. The CI run of commit 5a1ab41, with the noise bench and the redrawn amplifier but before the reset synchroniser, took 6,444 s with a two-thread layout job beside it. The line of the other benches and faults is over its share: the seven faults take 886 s (the two new reset faults 116 s, open_channel_latch 446 s), leakage 382 s (eight runs), function 256 s and the block configurations 222 s. The model bench (four runs of about 142 s) runs the seven block decks of the model at each corner, and the agreement bench (431 s) runs them again at tt before its transistor record.
+The whole run is at 62 % of the limit, and a 2-core machine would take about 56 minutes for its sign-off runs. A repeat on commit 4ab7ade, with the same code and the same figures, took 7,775 s (72 %). The noise bench is four `.noise` runs of about 19 s, with no transient. The CI run of commit 5a1ab41, with the noise bench and the redrawn amplifier but before the reset synchroniser, took 6,444 s with a two-thread layout job beside it. The line of the other benches and faults is over its share: the seven faults take 886 s (the two new reset faults 116 s, open_channel_latch 446 s), leakage 382 s (eight runs), function 256 s and the block configurations 222 s. The model bench (four runs of about 142 s) runs the seven block decks of the model at each corner, and the agreement bench (431 s) runs them again at tt before its transistor record.
 
 ## Solver tolerance
 
