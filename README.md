@@ -49,6 +49,8 @@ The figures come from the CI run of commit c3c3f4e (`.ci/run` on a clean clone w
 | noise | uV | extracted core | 270.5 | 275.4 | 223.4 | 265.4 |
 | model_offset | mV | model | -0.0772 |  |  |  |
 
+The psrr figures are at the mid-scale trim code 64, which the supply rejection bench loads through trim_load. At a calibrated code away from mid-scale the rejection is lower, because the trim DAC then carries the supply ripple unequally into the two folding nodes of the amplifier.
+
 The noise row is an estimate from `.noise`, because ngspice has no periodic noise analysis. The held sample carries 223 uV to 275 uV rms input-referred against the project's 180 uV, and the row stands open after six recorded attempts at a low-noise hold loop (Design failures, section The low-noise hold loop). Against the CI run of commit 5d67726, made before the amplifier was redrawn, supply rejection is 0.5 dB to 2.8 dB lower, crosstalk at tt is -83.6 dBc against -94.5 dBc, sfdr_fast_hot is 84.8 dB against 87.5 dB, the stability rows 0.1 to 0.4 degrees lower, and start-up up to 0.16 us longer. The first and the present amplifier schematics give the same supply rejection (49.90 dB and 49.87 dB) and crosstalk (-87.53 dBc) at tt (`signoff sim signoff/muxsampler.toml psrr --corner tt --schematic`, and crosstalk likewise), so those two moved with the extraction of the redrawn amplifier and the solver's scatter at their tolerance of 1e-3, not with the circuit. The only change to the load of the bias is the 50 ns filter on vbn inside the amplifier. No run separated its share of the start-up time.
 
 rst_n is released through a two-flop synchroniser, which adds two falling edges to the calibration (calibration_cycles 30, against 28 before), and the flow rows now include the recovery and removal checks on the registers behind it (doc/flow.md). The benches run two cycles later to match, so the figures that depend on the exact cycles of their record moved within the solver's scatter against the CI run of commit 5a1ab41 (the run before the synchroniser): the function error at ss_cold is 0.42 mV against 0.05 mV, sfdr 0.3 dB to 0.7 dB lower or higher, and model_agreement 1.97 dB against 0.94 dB.
