@@ -103,7 +103,7 @@ The figures come from the CI run of commit c3c3f4e (`.ci/run` on a clean clone w
 
 The source column says what each figure is simulated on. "extracted core" is the whole channel at transistor level, with bootswitch, sampcap, amp and comparator extracted from their layouts and the other blocks from their schematics with estimated wire loads. "model" is the real-number model, with parameters from block decks at the same corner. "model and control.sv in Icarus" is the logic testbench around the model, and "routed logic" is control.sv after the OpenROAD flow. A range is the spread over the mismatch samples, or over the `at` settings of a row. The function, supply rejection, crosstalk and trim range benches run at reltol 1e-3 and the others at 3e-4, which leaves about 0.03 mV of solver error in an offset figure (doc/convergence.md).
 
-Every bench that drives the pads does so from 1 kOhm sources, so the input figures (function, sfdr, offset, crosstalk and the spectra) hold for a source impedance of 1 kOhm. The leakage row is measured on the selected pad with the clock stopped and on the other pads with it running. While the clock runs, the selected input also charges the bootstrap network of its switch in every track. At 10 MS/s and 85 C it draws an average of 386 nA to 403 nA at 0.3 V and 778 nA to 790 nA at 0.9 V over the four corners (`dynamic_na` of `signoff sim signoff/muxsampler.toml leakage --corner CORNER` at each corner on commit 568cce2, trim code 64). Through a higher source impedance this current moves the held value, and no figure here was simulated with one.
+Every bench that drives the pads does so from 1 kOhm sources, so the input figures (function, sfdr, offset, crosstalk and the spectra) hold for a source impedance of 1 kOhm. The leakage row is measured on the selected pad with the clock stopped and on the other pads with it running. While the clock runs, the selected input also charges the bootstrap network of its switch in every track. At 10 MS/s and 85 C it draws an average of 386 nA to 403 nA at 0.3 V and 778 nA to 790 nA at 0.9 V over the four corners on the extracted core (`dynamic_na` of `signoff sim signoff/muxsampler.toml leakage --corner CORNER` at each corner on commit 568cce2, trim code 64). Through a higher source impedance this current moves the held value, and no figure here was simulated with one.
 
 The psrr figures are at the mid-scale trim code 64, which the supply rejection bench loads through trim_load. A calibrated channel runs at the code that its calibration found, and at a code away from mid-scale the rejection is lower, because the trim DAC's unit sources hang from vdd and then carry the supply ripple unequally into the two folding nodes of the amplifier.
 
